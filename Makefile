@@ -1,0 +1,65 @@
+# Devsyn build and checks
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+CONFIG := signoff/devsyn.toml
+SEED ?= 1
+JOBS ?= $(shell nproc)
+PYTHON ?= python3
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+COSIM := $(BUILD)/cosim/cal_ctrl_cosim.so
+RTL := rtl/cal_ctrl_cosim.v rtl/cal_ctrl.sv
+TRANSISTOR_BENCHES := vco vco_startup buffer cp_mismatch spo pll
+
+.PHONY: all netlists logic cosim typ corners mc test check clean
+
+all: netlists cosim
+
+# netlist each leaf cell as a subcircuit
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $< > $(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# compile the calibration logic for d_cosim
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	@mkdir -p $(@D)
+	rm -rf $(@D)/cal_ctrl_cosim_obj_dir
+	cd $(@D) && ngspice vlnggen -- --top-module cal_ctrl_cosim -Wall \
+	  $(addprefix $(abspath .)/,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+logic: cosim
+
+# whole synthesizer at typical: calibrate, then lock
+typ: all
+	signoff sim $(CONFIG) pll --corner tt
+
+# every transistor bench at every corner, no mismatch
+corners: all
+	signoff sim -j $(JOBS) --samples 0 --out $(BUILD)/signoff/corners $(CONFIG) $(TRANSISTOR_BENCHES)
+
+# one fixed-seed mismatch draw of the pump and calibration path
+mc: all
+	signoff sim -j $(JOBS) --samples 1 --seed $(SEED) --out $(BUILD)/signoff/mc-$(SEED) $(CONFIG) cp_mismatch spo
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the tests, then the whole sign-off
+check: all test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

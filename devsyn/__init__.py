@@ -1,0 +1,1 @@
+"""Waveform measurements and bench helpers of the Devsyn synthesizer."""

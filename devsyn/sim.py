@@ -1,0 +1,79 @@
+"""Running ngspice from command benches."""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE_INIT = "set ngbehavior=hsa\nset num_threads=1\n"
+FAILURE = re.compile(
+    r"^(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix|no convergence"
+    r"|could not find a valid modelname|unknown subckt|unable to find definition",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    """ngspice did not complete a run."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str
+
+    @classmethod
+    def from_environment(cls) -> "Corner":
+        """Read the corner that signoff hands to a command bench."""
+        try:
+            return cls(
+                name=os.environ["SIGNOFF_CORNER"],
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                temp=float(os.environ["SIGNOFF_TEMP"]),
+                header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                folder=Path(os.environ["SIGNOFF_DIR"]),
+                seed=os.environ.get("SIGNOFF_SEED", ""),
+            )
+        except KeyError as missing:
+            raise SimulationError(f"not run by signoff: {missing} is not set") from None
+
+    def preamble(self) -> str:
+        """Models, corner parameters and cells for a deck of this corner."""
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path}: missing")
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def run(deck: str, folder: Path, name: str) -> str:
+    """Write deck as NAME.sp in folder, run ngspice on it, return the log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    print(f"ngspice {path.name} in {folder}", flush=True)
+    result = subprocess.run(
+        ["ngspice", "-b", path.name],
+        cwd=folder,
+        capture_output=True,
+        text=True,
+        check=False,
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}; see {folder / name}.log")
+    failure = FAILURE.search(log)
+    if failure:
+        raise SimulationError(f"{name}: {failure.group(0)!r} in {folder / name}.log")
+    return log

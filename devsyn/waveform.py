@@ -1,0 +1,142 @@
+"""Edge and phase measurements on simulated waveforms."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    """A waveform file or signal that cannot be measured."""
+
+
+@dataclass
+class Table:
+    time: np.ndarray
+    columns: dict[str, np.ndarray]
+
+    def __getitem__(self, name: str) -> np.ndarray:
+        try:
+            return self.columns[name]
+        except KeyError:
+            raise WaveformError(f"no column {name!r}; have {sorted(self.columns)}") from None
+
+
+def read_table(path: str | Path) -> Table:
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: too few lines ({len(lines)})")
+
+    names = lines[0].split()
+    if len(names) < 2:
+        raise WaveformError(f"{path}: header has no signal names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number in {line!r}") from None
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: non-finite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    columns = {name.lower(): data[:, i] for i, name in enumerate(names[1:], start=1)}
+    return Table(time, columns)
+
+
+def crossings(time: np.ndarray, signal: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
+    """Times at which signal crosses level, interpolated linearly."""
+    above = signal >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edge_errors(reference: np.ndarray, feedback: np.ndarray, start: float = -math.inf) -> tuple[np.ndarray, np.ndarray]:
+    """Pair each reference edge after start with the nearest feedback edge.
+
+    Returns the reference edge times and feedback minus reference, so a
+    positive error means the feedback edge is late.
+    """
+    reference = reference[reference >= start]
+    if len(reference) == 0 or len(feedback) == 0:
+        raise WaveformError("no edges to compare")
+    position = np.clip(np.searchsorted(feedback, reference), 1, len(feedback) - 1)
+    before = feedback[position - 1]
+    after = feedback[position]
+    nearest = np.where(np.abs(after - reference) < np.abs(reference - before), after, before)
+    if len(feedback) == 1:
+        nearest = np.full_like(reference, feedback[0])
+    return reference, nearest - reference
+
+
+def settle_time(edge_times: np.ndarray, errors: np.ndarray, start: float, limit: float, hold: int = 5) -> float:
+    """Time from start until |error| stays within limit to the last edge.
+
+    The error must hold for at least `hold` edges before the end of the
+    record, otherwise the loop is taken as not settled and inf is returned.
+    """
+    selected = edge_times >= start
+    times, values = edge_times[selected], errors[selected]
+    if len(times) == 0:
+        raise WaveformError("no edges after the start time")
+    outside = np.nonzero(np.abs(values) >= limit)[0]
+    first_inside = 0 if len(outside) == 0 else outside[-1] + 1
+    if len(times) - first_inside < hold:
+        return math.inf
+    return float(times[first_inside] - start)
+
+
+def high_duration(time: np.ndarray, signal: np.ndarray, level: float) -> float:
+    """Length of the first high pulse of signal."""
+    rises = crossings(time, signal, level, rising=True)
+    falls = crossings(time, signal, level, rising=False)
+    if len(rises) == 0:
+        raise WaveformError("signal never rises")
+    falls = falls[falls > rises[0]]
+    if len(falls) == 0:
+        raise WaveformError("signal never falls after rising")
+    return float(falls[0] - rises[0])
+
+
+def average(time: np.ndarray, signal: np.ndarray, start: float, stop: float) -> float:
+    """Time average of signal between start and stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"window {start:g} to {stop:g} lies outside the record")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
+def frequency(edges: np.ndarray, start: float, stop: float) -> float:
+    """Mean frequency of the edges between start and stop."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 3:
+        raise WaveformError("fewer than three edges in the window")
+    return float((len(inside) - 1) / (inside[-1] - inside[0]))
+
+
+def integral(time: np.ndarray, signal: np.ndarray, start: float, stop: float) -> float:
+    """Trapezoid integral of signal from start to stop on the record's own points."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"window {start:g} to {stop:g} lies outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.trapezoid(v, t))

@@ -1,0 +1,108 @@
+"""Tests of the waveform measurements."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from devsyn.waveform import (
+    WaveformError,
+    average,
+    crossings,
+    edge_errors,
+    frequency,
+    high_duration,
+    integral,
+    read_table,
+    settle_time,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 31.25e-9
+
+
+def pair_errors(name):
+    table = read_table(CASES / name)
+    reference = crossings(table.time, table["v(ref)"], 0.9)
+    feedback = crossings(table.time, table["v(fb)"], 0.9)
+    return edge_errors(reference, feedback)
+
+
+def test_feedback_late_gives_positive_error():
+    _, errors = pair_errors("pair_ref_first.txt")
+    assert len(errors) == 12
+    assert np.allclose(errors, 137e-12, atol=0.5e-12)
+
+
+def test_feedback_early_gives_negative_error():
+    _, errors = pair_errors("pair_fb_first.txt")
+    assert len(errors) == 12
+    assert np.allclose(errors, -61e-12, atol=0.5e-12)
+
+
+def test_falling_edges_are_not_taken_for_rising():
+    table = read_table(CASES / "pair_ref_first.txt")
+    rising = crossings(table.time, table["v(ref)"], 0.9, rising=True)
+    falling = crossings(table.time, table["v(ref)"], 0.9, rising=False)
+    assert np.allclose(rising[:3], PERIOD * np.arange(1, 4) + 25e-12, atol=1e-13)
+    assert np.allclose(falling[:3] - rising[:3], PERIOD / 2, atol=1e-13)
+
+
+def test_settle_time_of_decaying_error():
+    times, errors = pair_errors("pair_settling.txt")
+    settled = settle_time(times, errors, start=times[0], limit=50e-12)
+    assert settled == pytest.approx(6 * PERIOD, abs=1e-12)
+
+
+def test_settle_time_needs_edges_after_settling():
+    times = PERIOD * np.arange(10)
+    errors = np.array([300e-12] * 8 + [10e-12] * 2)
+    assert math.isinf(settle_time(times, errors, start=0.0, limit=50e-12))
+
+
+def test_high_duration_and_frequency():
+    table = read_table(CASES / "pair_ref_first.txt")
+    assert high_duration(table.time, table["v(ref)"], 0.9) == pytest.approx(PERIOD / 2, abs=1e-13)
+    edges = crossings(table.time, table["v(ref)"], 0.9)
+    assert frequency(edges, 0.0, 1.0) == pytest.approx(32e6, rel=1e-9)
+
+
+def test_average_of_known_ramp():
+    time = np.array([0.0, 1.0, 2.0])
+    signal = np.array([0.0, 2.0, 2.0])
+    assert average(time, signal, 0.0, 2.0) == pytest.approx(1.5, rel=1e-3)
+    with pytest.raises(WaveformError):
+        average(time, signal, 0.5, 3.0)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no such"):
+        read_table(tmp_path / "absent.txt")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(WaveformError, match="not a number"):
+        read_table(CASES / "garbled.txt")
+
+
+def test_unknown_column_fails():
+    table = read_table(CASES / "pair_ref_first.txt")
+    with pytest.raises(WaveformError, match="no column"):
+        table["v(vco)"]
+
+
+def test_no_edges_fails():
+    with pytest.raises(WaveformError):
+        edge_errors(np.array([]), np.array([1.0]))
+
+
+def test_integral_of_narrow_pulse():
+    # 0.6 mA for 200 ps with 10 ps edges inside a 31.25 ns cycle
+    time = np.array([0.0, 10e-9, 10.01e-9, 10.21e-9, 10.22e-9, PERIOD])
+    current = np.array([0.0, 0.0, 0.6e-3, 0.6e-3, 0.0, 0.0])
+    charge = integral(time, current, 0.0, PERIOD)
+    assert charge == pytest.approx(0.6e-3 * 210e-12, rel=1e-9)
+    assert integral(time, current, 10.1e-9, PERIOD) == pytest.approx(0.6e-3 * 115e-12, rel=1e-6)
+    with pytest.raises(WaveformError):
+        integral(time, current, -1e-9, PERIOD)

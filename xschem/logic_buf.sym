@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 80 {}
+T {@symname} -70 85 0 0 0.25 0.25 {}
+T {@name} -70 -40 0 0 0.25 0.25 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=a dir=in}
+L 4 -100 0 -80 0 {}
+T {a} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=y dir=out}
+L 4 80 20 100 20 {}
+T {y} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vdd dir=inout}
+L 4 80 40 100 40 {}
+T {vdd} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=vss dir=inout}
+L 4 80 60 100 60 {}
+T {vss} 75 54 0 1 0.2 0.2 {}

@@ -1,0 +1,18 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 40 {}
+T {@symname} -70 45 0 0 0.25 0.25 {}
+T {@name} -70 -40 0 0 0.25 0.25 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vctrl dir=inout}
+L 4 80 0 100 0 {}
+T {vctrl} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
+L 4 80 20 100 20 {}
+T {vss} 75 14 0 1 0.2 0.2 {}

@@ -1,0 +1,39 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 140 {}
+T {@symname} -70 145 0 0 0.25 0.25 {}
+T {@name} -70 -40 0 0 0.25 0.25 {}
+B 5 97.5 -2.5 102.5 2.5 {name=cpout dir=inout}
+L 4 80 0 100 0 {}
+T {cpout} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=vctrl dir=inout}
+L 4 80 20 100 20 {}
+T {vctrl} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vsense dir=inout}
+L 4 80 40 100 40 {}
+T {vsense} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=vref dir=inout}
+L 4 80 60 100 60 {}
+T {vref} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=dummy dir=inout}
+L 4 80 80 100 80 {}
+T {dummy} 75 74 0 1 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=cal dir=in}
+L 4 -100 0 -80 0 {}
+T {cal} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=sense_rst dir=in}
+L 4 -100 20 -80 20 {}
+T {sense_rst} -75 14 0 0 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=vdd dir=inout}
+L 4 80 100 100 100 {}
+T {vdd} 75 94 0 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=vss dir=inout}
+L 4 80 120 100 120 {}
+T {vss} 75 114 0 1 0.2 0.2 {}
