@@ -19,7 +19,13 @@ START_OFFSET = 1e-3
 RELEASE = 150e-9
 STOP_AFTER_CAL = 1.1e-6
 PHASE_LIMIT = 50e-12
+SAVED = " ".join(
+    ["v(refi)", "v(xpll.fb)", "v(vctrl)", "v(l_cal)", "v(cal_done)", "v(xpll.ck)", "i(vdd)",
+     "v(xpll.vsense)", "v(xpll.vref)", "v(comp_q)", "v(l_comp_clk)", "v(l_pump_en)"]
+    + [f"v(l_trim{bit})" for bit in range(5)]
+)
 REF_DELAY = 2e-9
+RAMP = 2e-9
 
 
 def deck(corner, band, preset, stop, output):
@@ -35,9 +41,9 @@ def deck(corner, band, preset, stop, output):
 {corner.preamble()}.include {sim.ROOT / 'spice' / 'counter.spice'}
 .include {sim.ROOT / 'spice' / 'pll_core.spice'}
 
-* supply, bias and static pins
-vdd vdd 0 {vdd}
-iib vdd ibias 10u
+* supply and bias ramp up together; the run starts from zero volts
+vdd vdd 0 pwl(0 0 {RAMP} {vdd})
+iib vdd ibias pwl(0 0 {RAMP} 10u)
 {pins}
 
 * reference through 50 ohm
@@ -63,16 +69,17 @@ clon lo_n 0 50f
 ccal_done cal_done 0 20f
 
 {logic.cosim_block(vdd, 'refi', 'rst_n', 'cal_req', 'comp_q')}
-* tank started from a small imbalance
+* tank started from a small imbalance, filter at the preset
 .ic v(xpll.vp)={vdd / 2 + 0.05} v(xpll.vn)={vdd / 2 - 0.05} v(vctrl)={preset}
 
-.tran 5p {stop} 0 {tuning.MAX_STEP}
+.option method={tuning.METHOD}
+.tran 5p {stop} 0 {tuning.MAX_STEP} uic
 .control
-save v(refi) v(xpll.fb) v(vctrl) v(l_cal) v(cal_done) v(xpll.ck) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vdd)
+save {SAVED}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {output} v(refi) v(xpll.fb) v(vctrl) v(l_cal) v(cal_done) v(xpll.ck) v(l_trim4) v(l_trim3) v(l_trim2) v(l_trim1) v(l_trim0) i(vdd)
+wrdata {output} {SAVED}
 .endc
 .end
 """
@@ -124,7 +131,11 @@ def main():
     print(f"first_error_ns = {errors[0] * 1e9:.4f}")
     print(f"final_error_ps = {errors[-1] * 1e12:.2f}")
     print(f"cal_cycles = {cal_cycles}")
-    print(f"settle_ns = {settle * 1e9 if np.isfinite(settle) else 1e6:.1f}")
+    # An unsettled loop reports the whole record after calibration, which
+    # is longer than the limit, as a lower bound.
+    settled = np.isfinite(settle)
+    print(f"settled = {int(settled)}")
+    print(f"settle_ns = {(settle if settled else time[-1] - done) * 1e9:.1f}")
     print(f"idd_ma = {idd * 1e3:.3f}")
 
 

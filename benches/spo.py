@@ -14,7 +14,11 @@ from devsyn.waveform import crossings, edge_errors, integral, read_table
 
 TARGET_HZ = 56 * tuning.REFERENCE_HZ
 REQUEST = 60e-9
-STEPS = (0.0, 40e-12)
+STEPS = (-25e-12, 25e-12)
+# The bench reference crosses mid-supply half its 0.5 ns edge after its
+# start and the fb ramp 50 ps after its start, and refbuf is slower than
+# the fb driver by about 77 ps, so this lead aligns the two PFD inputs.
+FEEDBACK_LEAD = 277e-12
 CYCLES_PER_STEP = 6
 SETTLE_CYCLES = 2
 
@@ -28,8 +32,7 @@ def plan(vlock):
     for step_index, step in enumerate(STEPS):
         for n in range(CYCLES_PER_STEP):
             cycle = first + step_index * CYCLES_PER_STEP + n
-            # The fb driver is slower than refbuf by about this much.
-            edges.append(ref_edge(cycle) + step - 60e-12)
+            edges.append(ref_edge(cycle) + FEEDBACK_LEAD + step)
             if n >= SETTLE_CYCLES:
                 cycles.append(cycle)
     stop = ref_edge(first + len(STEPS) * CYCLES_PER_STEP) + PERIOD / 2
@@ -41,7 +44,7 @@ def main():
     print(f"spo at {corner.name}, seed {corner.seed or 'none'}", flush=True)
 
     # find the lock voltage at this corner
-    _, vlock, _ = tuning.find_band_and_preset(corner, TARGET_HZ, TARGET_HZ)
+    _, vlock, _ = tuning.find_band_and_preset(corner, TARGET_HZ)
 
     bench, cycles = plan(vlock)
     sim.run(calpath.deck(corner, bench, "spo.txt"), corner.folder, "spo")

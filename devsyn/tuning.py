@@ -9,8 +9,13 @@ from devsyn.waveform import WaveformError, crossings, frequency, read_table
 
 REFERENCE_HZ = 32e6
 MAX_STEP = "10p"
+# Gear integration rides through the edges of the divider and PFD where the
+# trapezoidal rule stalls, and every tuning run uses it so that presets match.
+METHOD = "gear"
 BANDS = range(8)
 LIMITS = (0.35, 1.3)
+RUN = 90e-9
+WINDOW = 60e-9
 
 
 def vco_deck(corner: sim.Corner, band: int, vctrl: float, output: str) -> str:
@@ -38,7 +43,8 @@ cckb ckb 0 8f
 clop lo_p 0 50f
 clon lo_n 0 50f
 .ic v(vp)={vdd / 2 + 0.05} v(vn)={vdd / 2 - 0.05}
-.tran 5p 60n 0 {MAX_STEP}
+.option method={METHOD}
+.tran 5p {RUN * 1e9:g}n 0 {MAX_STEP}
 .control
 save v(vp) v(vn)
 run
@@ -51,32 +57,41 @@ wrdata {output} v(vp) v(vn)
 
 
 def measure(corner: sim.Corner, band: int, vctrl: float, tag: str) -> float:
-    """Oscillation frequency in Hz over the last 20 ns of a short run."""
+    """Oscillation frequency in Hz at the end of a short run, once the varactor bias has settled."""
     name = f"tune_{tag}_b{band}_{vctrl:.3f}".replace(".", "p")
     output = f"{name}.txt"
     sim.run(vco_deck(corner, band, vctrl, output), corner.folder, name)
     table = read_table(corner.folder / output)
     edges = crossings(table.time, table["v(vp)"] - table["v(vn)"], 0.0)
     try:
-        hz = frequency(edges, 40e-9, 60e-9)
+        hz = frequency(edges, WINDOW, RUN)
     except WaveformError as error:
         raise sim.SimulationError(f"band {band} at {vctrl} V does not oscillate: {error}") from None
     print(f"band {band} vctrl {vctrl:.3f} V: {hz / 1e6:.2f} MHz", flush=True)
     return hz
 
 
-def find_band_and_preset(corner: sim.Corner, target_hz: float, start_hz: float) -> tuple[int, float, float]:
+def find_band_and_preset(corner: sim.Corner, target_hz: float, start_hz: float | None = None) -> tuple[int, float, float | None]:
     """Choose the band that locks target nearest 0.8 V, and the voltage for start_hz.
 
     Returns band, the lock voltage for target_hz and the preset voltage
-    that gives start_hz in that band.
+    that gives start_hz in that band (None when no start_hz is asked for).
     """
-    # the two bands whose 0.8 V frequencies bracket the target
-    at_middle = {band: measure(corner, band, 0.8, "mid") for band in BANDS}
-    above = [b for b in BANDS if at_middle[b] >= target_hz]
-    below = [b for b in BANDS if at_middle[b] < target_hz]
-    candidates = ([min(above, key=lambda b: at_middle[b])] if above else []) + (
-        [max(below, key=lambda b: at_middle[b])] if below else [])
+    # bisect for the two bands whose 0.8 V frequencies bracket the target;
+    # frequency falls as the band number rises
+    at_middle = {}
+    low, high = 0, len(BANDS) - 1
+    while high - low > 1:
+        band = (low + high) // 2
+        at_middle[band] = measure(corner, band, 0.8, "mid")
+        if at_middle[band] >= target_hz:
+            low = band
+        else:
+            high = band
+    for band in (low, high):
+        if band not in at_middle:
+            at_middle[band] = measure(corner, band, 0.8, "mid")
+    candidates = [low, high]
 
     # fit each candidate's curve through three points and solve for the target
     volts = np.array([0.6, 0.8, 1.0])
@@ -90,6 +105,9 @@ def find_band_and_preset(corner: sim.Corner, target_hz: float, start_hz: float) 
         raise sim.SimulationError(f"no band reaches {target_hz / 1e6:.1f} MHz within {LIMITS} V")
     band = min(reachable, key=lambda b: abs(reachable[b] - 0.8))
     lock = reachable[band]
+    if start_hz is None:
+        print(f"band {band}: lock {lock:.4f} V", flush=True)
+        return band, lock, None
     preset = solve(fits[band], start_hz)
     if preset is None:
         raise sim.SimulationError(f"band {band} does not reach {start_hz / 1e6:.1f} MHz within {LIMITS} V")

@@ -24,7 +24,7 @@ C {lab_pin.sym} 780 30 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=C1_3 model=cap_mim_m3_1 W=30.5 L=30.5 MF=8 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l10 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1040 30 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C2 model=cap_mim_m3_1 W=23.8 L=23.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l12 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1300 30 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {0.8 pF, varactors add 1.7 pF} 1340 45 0 0 0.2 0.2 {}
+T {1.15 pF, varactor wells add 1.25 pF} 1340 45 0 0 0.2 0.2 {}

@@ -19,6 +19,7 @@ C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=refb}
 C {lab_pin.sym} 240 0 0 1 {name=l6 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {sized with MP1} 290 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP2 W=6 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=refi}
 C {lab_pin.sym} 500 0 0 1 {name=l10 sig_type=std_logic lab=refb}
@@ -30,6 +31,7 @@ C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=refi}
 C {lab_pin.sym} 760 0 0 1 {name=l14 sig_type=std_logic lab=refb}
 C {lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {sized with MP2} 810 40 0 0 0.2 0.2 {}
 C {capa.sym} 1040 0 0 0 {name=cw_refi m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1040 -30 0 0 {name=l17 sig_type=std_logic lab=refi}
 C {lab_pin.sym} 1040 30 0 0 {name=l18 sig_type=std_logic lab=vss}

@@ -156,24 +156,24 @@ C {lab_pin.sym} 800 430 0 0 {name=l109 sig_type=std_logic lab=cpout}
 C {lab_pin.sym} 760 400 0 0 {name=l110 sig_type=std_logic lab=ecb}
 C {lab_pin.sym} 800 370 0 0 {name=l111 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 800 400 0 0 {name=l112 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=TRSn W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 400 0 0 {name=TRSn W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 0 {name=l113 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1020 400 0 0 {name=l114 sig_type=std_logic lab=sense_rst}
 C {lab_pin.sym} 1060 430 0 0 {name=l115 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1060 400 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {reset switch} 1080 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=TRSp W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset switch, lvt so it conducts at 0.8 V and 1.62 V cold} 1080 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=TRSp W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 430 0 0 {name=l117 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1280 400 0 0 {name=l118 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 1320 370 0 0 {name=l119 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1320 400 0 0 {name=l120 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=TRRn W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 400 0 0 {name=TRRn W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 370 0 0 {name=l121 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1540 400 0 0 {name=l122 sig_type=std_logic lab=sense_rst}
 C {lab_pin.sym} 1580 430 0 0 {name=l123 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1580 400 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {identical to TRS} 1600 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 400 0 0 {name=TRRp W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 400 0 0 {name=TRRp W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 430 0 0 {name=l125 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1800 400 0 0 {name=l126 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 1840 370 0 0 {name=l127 sig_type=std_logic lab=dummy}

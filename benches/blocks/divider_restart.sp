@@ -103,21 +103,25 @@ foreach ns 12 12 12 11 13
     meas tran iref avg i(vref_sup) from=$&tfrom to=$&tto
     meas tran idiv2 avg i(vdiv2_sup) from=$&tfrom to=$&tto
     meas tran icnt avg i(vcnt_sup) from=$&tfrom to=$&tto
+    let iref = -iref*1e6
+    let idiv2 = -idiv2*1e6
+    let icnt = -icnt*1e6
+    set clk_to_q = "$&clk_to_q"
+    set idd_refbuf = "$&iref"
+    set idd_div2 = "$&idiv2"
+    set idd_counter = "$&icnt"
   end
   let k = k + 1
 end
 
 let spread = emax - emin
-let idd_div2_ua = -idiv2*1e6
-let idd_counter_ua = -icnt*1e6
-let idd_refbuf_ua = -iref*1e6
 echo "first_error_ns = $&worst"
 echo "phase_spread_ns = $&spread"
 echo "ratio_error = $&ratio_err"
-echo "retime_clk_to_q_ps = $&clk_to_q"
-echo "idd_div2_ua = $&idd_div2_ua"
-echo "idd_counter_ua = $&idd_counter_ua"
-echo "idd_refbuf_ua = $&idd_refbuf_ua"
+echo "retime_clk_to_q_ps = $clk_to_q"
+echo "idd_div2_ua = $idd_div2"
+echo "idd_counter_ua = $idd_counter"
+echo "idd_refbuf_ua = $idd_refbuf"
 echo "restart_ok = $&ok"
 .endc
 .end

@@ -1,0 +1,73 @@
+Design notes
+============
+
+Each entry is a failure met while the circuits were designed, with its cause
+and the fix. Figures name the bench and corner that gave them.
+
+Pump mirror ratio drifted over corners
+    The first pump reference was a 2 um NMOS feeding wide output devices. It
+    was centred at tt but the down current moved by -13.5% at ss_cold and
+    +9.2% at ff_hot (``cp_current.sp``), because narrow and wide devices do
+    not ratio across corners in these models. The reference is now one
+    instance identical to a down-source instance.
+
+Per-finger current depends on nf
+    In this kit a device with nf = 2 or 106 carries 10 to 28% more or less
+    current per finger than nf = 1 at the same width per finger. Every
+    matched device uses nf = 1, and wide devices are built from a few
+    separate wide instances, which also gives each its own mismatch draw.
+
+Pump built of unit fingers was slow to simulate
+    With 106 separate unit fingers the pump and DAC held 225 devices and the
+    calibration-path bench took 4.4 CPU minutes for 0.9 us. Six and eight
+    wide instances per source brought the pump to 34 devices and the bench to
+    2.9 minutes.
+
+PFD reset loop too slow for t_rst
+    The first PFD put a mux, a reset NAND and an inverter chain in the reset
+    loop, so t_rst was 520 ps against 150 to 250 ps. The loop is now the
+    NAND, one RC delay cell and a complex gate at each flip-flop, and t_w
+    takes 16 more of the same RC cells. t_rst is 363 ps at tt
+    (``pfd_timing.sp``) and still misses its budget.
+
+Up and down pulses differ in width
+    The pump's up and down switch lines carry unequal gate loads, so the
+    pulses that reach the pump differ by about 21 ps at tt. This fixed
+    charge is not removed by the calibration and ended the search 2 LSB low
+    (``cp_mismatch`` at tt, 0.8 V).
+
+Comparator remembered its last decision
+    A NAND latch straight on the StrongARM outputs gave about 2.3 mV of
+    hysteresis. Inverters between the two now leave about 0.1 mV.
+
+Varactor C-V curve centred below the tuning range
+    With the varactor gates on the tank (average 0.72 to 0.78 V) and the
+    wells on vctrl, the capacitance changed mostly for vctrl 0.3 to 0.6 V,
+    so above 0.8 V the bands were flat and at ss_cold adjacent bands did not
+    overlap (-55%, ``vco``). The gates are now AC-coupled through MIM
+    capacitors and biased from a diode that tracks the corners.
+
+Single-step VCO bias mirror started too slowly
+    A 1:250 mirror from the 10 uA input slewed the tail gate so slowly that
+    start-up at tt took over 200 ns. A two-step mirror (10 uA to 100 uA to
+    2.5 mA) fixed it.
+
+VCO did not start at ss_cold
+    With a 40 um NMOS and 160 um PMOS pair the tank did not start from noise
+    alone at ss_cold. The pair is 60 and 240 um.
+
+Whole-circuit operating point failed
+    The operating point of the whole synthesizer did not converge (gmin and
+    source stepping failed on a varactor node) and the transient operating
+    point that ngspice fell back to ran for over ten minutes. The whole-circuit
+    bench now starts from zero volts with a 2 ns supply ramp (``uic``), the
+    tank and the filter preset given as initial conditions.
+
+Trapezoidal integration stalled at edges
+    The whole circuit stopped with "timestep too small" at 49 ns on a bias
+    node. Gear integration runs through, so the whole-circuit bench and the
+    VCO tuning runs that set its preset use it.
+
+KLU was slower than the default solver
+    On a 50 ns slice of the whole circuit KLU ran for more than ten minutes
+    where the default sparse solver took 71 s, so it is not used.

@@ -1,0 +1,53 @@
+# Devsyn
+
+Devsyn is an integer-N charge-pump frequency synthesizer IP for the local oscillator of a low-power radio on SKY130. It multiplies a 32 MHz reference by 54, 56 or 58 to give the channels 1.728, 1.792 and 1.856 GHz, and its VCO covers 1.70 to 1.90 GHz in eight capacitor bands. It runs from 1.62 to 1.98 V over -40 to 85 °C.
+
+Its main figure is the static phase offset after an on-chip calibration of the pump's up/down mismatch. During calibration both PFD inputs take the reference and the PFD reset pulse is widened from about 0.3 ns to about 4 ns, so the mismatch current integrates on a 1.5 pF sense capacitor while the loop filter holds. A StrongARM comparator reads the sign of that charge and a successive-approximation search sets a 5-bit trim of the down current in 15 reference cycles. In normal operation the reset pulse is short and the loop keeps its bandwidth.
+
+```
+ ref -> refbuf -> pfd -up/dn-> cp + trim_dac -> sense -> lpf -vctrl-> vco -> vco_buf -> lo_p, lo_n
+                   ^             | dummy <- rrbuf <- vctrl   | vsense, vref           |
+                   |             +--------> comparator <-----+                        |
+                   +---- fb <- counter (27..29) <- div2 <- rst_retime ----------------+
+ cal_ctrl (SystemVerilog): ref, rst_n, cal_req, comparator -> cal, pump_en, sense_rst,
+                           pfd_clr, comp_clk, div_rst, trim[4:0], trim_half, cal_done
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make typ` | Runs the whole synthesizer on transistors at the typical corner: power-up, calibration, then lock, and prints the figures. |
+| `make check` | Runs the tests and then the whole sign-off, `signoff run signoff/devsyn.toml`. |
+| `make corners` | Runs every transistor bench at every corner without mismatch. |
+| `make mc SEED=1` | Runs the pump mismatch and static phase offset benches for one fixed-seed mismatch draw. |
+| `make logic` | Builds the calibration logic for co-simulation. Its testbench and flow run as the `logic` and `flow` benches. |
+
+The figures above come from the sign-off command `signoff`, which is a tool this project needs: it runs the project's benches at the corners and samples of the locked specification and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
+
+## Tools
+
+The project needs the tools of the chip machine image: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, xschem, OpenROAD-flow-scripts with sky130hd, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (`requirements.txt`), and `signoff`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | One xschem schematic and symbol for each leaf cell |
+| `spice/` | Hand-written SPICE above the leaf cells: `counter.spice` and the analog top `pll_core.spice` |
+| `rtl/`, `tb/`, `flow/` | Calibration logic, its testbenches, and its OpenROAD configuration |
+| `benches/` | Sign-off benches (decks and Python command benches) and block decks in `benches/blocks/` |
+| `devsyn/` | Waveform measurements and the code that writes the command benches' decks |
+| `tests/` | Tests of the measurement code, with their inputs in `tests/cases/` |
+| `doc/` | Design review, design notes |
+| `signoff/` | Configuration, the locked limits and the pending list |
+
+## Interface rules
+
+The loop filter has no preset circuit, so `cal_req` must stay low after a first power-up until the loop has locked. A calibration requested while vctrl is far below 0.5 V finds a wrong trim, because the down source has no headroom there. The whole-synthesizer bench presets the filter to stand for a loop that has acquired.
+
+`ibias` takes 10 µA into the pin. `band[2:0]` and `nsel[3:0]` are static. `nsel` is 11, 12 or 13 for N = 54, 56 or 58.
