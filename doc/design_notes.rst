@@ -36,6 +36,22 @@ Up and down pulses differ in width
     charge is not removed by the calibration and ended the search 2 LSB low
     (``cp_mismatch`` at tt, 0.8 V).
 
+Sense reset switches were off at ss_cold
+    At ss_cold and 0.8 V the standard-threshold reset switches of the sense
+    and reference capacitors had no overdrive, so charge left on vsense
+    before calibration was never cleared. The first decision read "up won"
+    and every later one "down won", so the code stayed at 10000
+    (``cp_mismatch`` at ss_cold). The reset switches are lvt devices now.
+
+Steering pairs broke before they made
+    The PFD drove upb and dnb through a transmission gate and an inverter
+    but up and dn through two inverters, so the paths differ in delay and
+    the difference changes sign between tt and ss_cold. At dn turn-on the
+    down pair broke before it made and its steering node fell from 0.75 to
+    0.45 V. The fixed charge per cycle is -2, +13 and +13 fC at tt, ss_cold
+    and ff_hot in normal operation and -31, -24 and -14 fC in calibration,
+    which the calibration cannot remove (``fixed_charge.sp``).
+
 Comparator remembered its last decision
     A NAND latch straight on the StrongARM outputs gave about 2.3 mV of
     hysteresis. Inverters between the two now leave about 0.1 mV.
@@ -46,6 +62,16 @@ Varactor C-V curve centred below the tuning range
     so above 0.8 V the bands were flat and at ss_cold adjacent bands did not
     overlap (-55%, ``vco``). The gates are now AC-coupled through MIM
     capacitors and biased from a diode that tracks the corners.
+
+Varactor gate bias drifted for a microsecond
+    With the gates AC-coupled through 5 pF and biased through 31 kohm from a
+    diode fed by 10 uA, the tank's start-up pulled the gate bias down by
+    about 0.12 V and it recovered over more than 1 us. The frequency fell by
+    1.2% between 40 ns and 1 us (``vco_drift.sp``, band 4, 0.8 V, tt), which
+    broke the filter preset and the lock. The gate resistors are now 1 kohm
+    and a one-stage regulator with a 210 uA pass device holds the gate bias
+    at the diode voltage. The drift is 28, 23 and 39 ppm at tt, ss_cold and
+    ff_hot.
 
 Single-step VCO bias mirror started too slowly
     A 1:250 mirror from the 10 uA input slewed the tail gate so slowly that

@@ -96,6 +96,20 @@ let trim = 16*(v(t4) gt 0.5) + 8*(v(t3) gt 0.5) + 4*(v(t2) gt 0.5) + 2*(v(t1) gt
 set code = "$&trim"
 echo "trim $code, down $idn A"
 
+* keep the trim levels for the transient
+let x = $vhi*(v(t4) gt 0.5)
+set level4 = "$&x"
+let x = $vhi*(v(t3) gt 0.5)
+set level3 = "$&x"
+let x = $vhi*(v(t2) gt 0.5)
+set level2 = "$&x"
+let x = $vhi*(v(t1) gt 0.5)
+set level1 = "$&x"
+let x = $vhi*(v(t0) gt 0.5)
+set level0 = "$&x"
+let x = $vhi*(v(th) gt 0.5)
+set levelh = "$&x"
+
 * measure the buffer delays on the first edge, then line up fb with refi
 save v(refi) v(fb)
 tran 2p 6n
@@ -107,6 +121,14 @@ set shift = "$&shift"
 echo "fb shifted by $shift s"
 alterparam fbshift = $shift
 reset
+
+* restore the trim, because reset returns every source to its deck value
+alter Vt4 dc=$level4
+alter Vt3 dc=$level3
+alter Vt2 dc=$level2
+alter Vt1 dc=$level1
+alter Vt0 dc=$level0
+alter Vth dc=$levelh
 
 * four pump cycles after the clear
 save v(refi) v(fb) i(vout) v(up) v(dn) @m.xcp.xmpo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcp.xmno.msky130_fd_pr__nfet_01v8_lvt[id]
