@@ -15,6 +15,7 @@ from devsyn.waveform import average, crossings, read_table
 
 CAL_VOLTAGE = 0.8
 WINDOW = (3e-9, 8e-9)
+BASELINE = (-6e-9, -1e-9)
 
 
 def falling_after(time):
@@ -32,6 +33,10 @@ def plan(vctrl):
     request = ref_edge(first + 2) + 10e-9
     cal_end = falling_after(request) + 2 * PERIOD + 15 * PERIOD
     again = int(np.ceil((cal_end - calpath.REF_DELAY) / PERIOD)) + 2
+
+    # Match the reference edges between calibration and the second
+    # measurement, so no long up pulse upsets the pump's bias before it.
+    edges += [ref_edge(cycle) + calpath.FEEDBACK_LEAD for cycle in (again - 2, again - 1)]
     edges += [ref_edge(again) + 10e-9, ref_edge(again + 1) + 1e-9, ref_edge(again + 2) - 10e-9]
 
     hold = [(0.0, vctrl), (ref_edge(first + 2) + 2e-9, vctrl), (ref_edge(first + 2) + 7e-9, CAL_VOLTAGE),
@@ -40,16 +45,25 @@ def plan(vctrl):
     return calpath.Plan(hold, edges, request, stop), (first, again)
 
 
+def pulse_current(table, edge):
+    """Current into the held control node during a pulse, less the idle current before it.
+
+    The filter's C1 still settles through R after the held voltage moves, so
+    its slow current is taken out with the idle level just before the edge.
+    """
+    current = table["i(vhold)"]
+    during = average(table.time, current, edge + WINDOW[0], edge + WINDOW[1])
+    before = average(table.time, current, edge + BASELINE[0], edge + BASELINE[1])
+    return during - before
+
+
 def currents(table, half, cycle):
     """Up current in an up-only window and down current in a down-only window."""
     refi = crossings(table.time, table["v(refi)"], half)
     fb = crossings(table.time, table["v(fb)"], half)
     up_edge = refi[np.argmin(np.abs(refi - ref_edge(cycle)))]
     down_edge = fb[np.argmin(np.abs(fb - (ref_edge(cycle + 2) - 10e-9)))]
-    current = table["i(vhold)"]
-    up = average(table.time, current, up_edge + WINDOW[0], up_edge + WINDOW[1])
-    down = -average(table.time, current, down_edge + WINDOW[0], down_edge + WINDOW[1])
-    return up, down
+    return pulse_current(table, up_edge), -pulse_current(table, down_edge)
 
 
 def mismatch_pct(up, down):
@@ -66,6 +80,7 @@ def main():
     bench, (before, after) = plan(vctrl)
     sim.run(calpath.deck(corner, bench, "cp.txt"), corner.folder, "cp_mismatch")
     table = read_table(corner.folder / "cp.txt")
+    sim.check_span(table, bench.stop, "calibration path")
     half = corner.vdd / 2
 
     up_before, down_before = currents(table, half, before)

@@ -96,6 +96,7 @@ def main():
     stop = RELEASE + 20 * PERIOD + STOP_AFTER_CAL
     sim.run(deck(corner, band, preset, stop, "pll.txt"), corner.folder, "pll")
     table = read_table(corner.folder / "pll.txt")
+    sim.check_span(table, stop, "pll")
     time = table.time
     half = corner.vdd / 2
 

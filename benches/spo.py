@@ -15,10 +15,6 @@ from devsyn.waveform import crossings, edge_errors, integral, read_table
 TARGET_HZ = 56 * tuning.REFERENCE_HZ
 REQUEST = 60e-9
 STEPS = (-25e-12, 25e-12)
-# The bench reference crosses mid-supply half its 0.5 ns edge after its
-# start and the fb ramp 50 ps after its start, and refbuf is slower than
-# the fb driver by about 77 ps, so this lead aligns the two PFD inputs.
-FEEDBACK_LEAD = 277e-12
 CYCLES_PER_STEP = 6
 SETTLE_CYCLES = 2
 
@@ -32,7 +28,7 @@ def plan(vlock):
     for step_index, step in enumerate(STEPS):
         for n in range(CYCLES_PER_STEP):
             cycle = first + step_index * CYCLES_PER_STEP + n
-            edges.append(ref_edge(cycle) + FEEDBACK_LEAD + step)
+            edges.append(ref_edge(cycle) + calpath.FEEDBACK_LEAD + step)
             if n >= SETTLE_CYCLES:
                 cycles.append(cycle)
     stop = ref_edge(first + len(STEPS) * CYCLES_PER_STEP) + PERIOD / 2
@@ -49,6 +45,7 @@ def main():
     bench, cycles = plan(vlock)
     sim.run(calpath.deck(corner, bench, "spo.txt"), corner.folder, "spo")
     table = read_table(corner.folder / "spo.txt")
+    sim.check_span(table, bench.stop, "calibration path")
     half = corner.vdd / 2
 
     # net charge into the held control node in each cycle

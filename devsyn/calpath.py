@@ -13,6 +13,10 @@ REF_DELAY = 2e-9
 EDGE = 0.5e-9
 FB_WIDTH = 3e-9
 RESET_RELEASE = 20e-9
+# The bench reference crosses mid-supply half its edge after its start and
+# the fb ramp 50 ps after its start, and refbuf is slower than the fb driver
+# by about 77 ps, so this lead aligns the two PFD inputs.
+FEEDBACK_LEAD = 277e-12
 CELLS = ["refbuf", "pfd", "cp", "trim_dac", "rrbuf", "sense", "comparator", "lpf", "bias", "logic_buf"]
 
 

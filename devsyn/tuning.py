@@ -62,6 +62,7 @@ def measure(corner: sim.Corner, band: int, vctrl: float, tag: str) -> float:
     output = f"{name}.txt"
     sim.run(vco_deck(corner, band, vctrl, output), corner.folder, name)
     table = read_table(corner.folder / output)
+    sim.check_span(table, RUN, name)
     edges = crossings(table.time, table["v(vp)"] - table["v(vn)"], 0.0)
     try:
         hz = frequency(edges, WINDOW, RUN)

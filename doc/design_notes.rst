@@ -45,12 +45,22 @@ Sense reset switches were off at ss_cold
 
 Steering pairs broke before they made
     The PFD drove upb and dnb through a transmission gate and an inverter
-    but up and dn through two inverters, so the paths differ in delay and
-    the difference changes sign between tt and ss_cold. At dn turn-on the
+    but up and dn through two inverters, so the paths differed in delay and
+    the difference changed sign between tt and ss_cold. At dn turn-on the
     down pair broke before it made and its steering node fell from 0.75 to
-    0.45 V. The fixed charge per cycle is -2, +13 and +13 fC at tt, ss_cold
-    and ff_hot in normal operation and -31, -24 and -14 fC in calibration,
-    which the calibration cannot remove (``fixed_charge.sp``).
+    0.45 V, and the static phase offset was 27 to 31 ps at tt (``spo``).
+    Each pair now comes from two identical cross-coupled inverter chains,
+    and make-before-break is set only by the final stages' strengths. The
+    fixed charge per cycle is -2.5, -4.6 and -1.8 fC at tt, ss_cold and
+    ff_hot in normal operation and +1.4, +3.4 and +2.2 fC in calibration
+    (``fixed_charge.sp``), and ``spo`` gives 5.5 ps at tt.
+
+Fixed-charge deck lost its trim
+    ``fixed_charge.sp`` re-ran the pump after ``alterparam`` and ``reset``,
+    which put the trim sources back to zero, so the pump ran with 530 uA
+    down against 600 uA up and every fixed-charge figure was about 20 fC
+    off. The deck now stores the trim levels and applies them again after
+    each reset.
 
 Comparator remembered its last decision
     A NAND latch straight on the StrongARM outputs gave about 2.3 mV of
