@@ -69,8 +69,8 @@ clon lo_n 0 50f
 ccal_done cal_done 0 20f
 
 {logic.cosim_block(vdd, 'refi', 'rst_n', 'cal_req', 'comp_q')}
-* tank started from a small imbalance, filter at the preset
-.ic v(xpll.vp)={vdd / 2 + 0.05} v(xpll.vn)={vdd / 2 - 0.05} v(vctrl)={preset}
+* tank started from a small imbalance, both filter capacitors at the preset
+.ic v(xpll.vp)={vdd / 2 + 0.05} v(xpll.vn)={vdd / 2 - 0.05} v(vctrl)={preset} v(xpll.xlpf.x)={preset}
 
 .option method={tuning.METHOD}
 .tran 5p {stop} 0 {tuning.MAX_STEP} uic

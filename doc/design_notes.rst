@@ -99,6 +99,15 @@ Whole-circuit operating point failed
     bench now starts from zero volts with a 2 ns supply ramp (``uic``), the
     tank and the filter preset given as initial conditions.
 
+Filter's C1 started empty in the whole-circuit run
+    Starting from zero volts leaves every node without an initial condition
+    at 0 V, and C1 inside the filter was one of them. The preset fixture held
+    vctrl while C1 charged through R (494 ns time constant), and when the
+    fixture let go, vctrl fell from 0.71 to 0.22 V within 70 ns. The
+    comparator then saw its inputs at 0.22 V, decided "up won" every time
+    and set the code to 11111, and the loop never locked (``pll`` at tt).
+    The bench now gives C1's node the preset as well.
+
 Trapezoidal integration stalled at edges
     The whole circuit stopped with "timestep too small" at 49 ns on a bias
     node. Gear integration runs through, so the whole-circuit bench and the
