@@ -116,3 +116,37 @@ Trapezoidal integration stalled at edges
 KLU was slower than the default solver
     On a 50 ns slice of the whole circuit KLU ran for more than ten minutes
     where the default sparse solver took 71 s, so it is not used.
+
+Whole-circuit run stops at ss_cold (open)
+    At ss_cold the whole-synthesizer transient stops with "timestep too
+    small" exactly where the bench reference starts its second falling edge
+    (48.875 ns), while the same deck runs through at tt and ff_hot. Shifting
+    the reference by 0.3 ns moves the stop with it. Adding ``rshunt``,
+    raising ``gmin``, ``trtol = 1`` and looser ``abstol`` and ``vntol`` did
+    not help. The cause is not found yet, so the ``pll`` bench gives no
+    figure at ss_cold.
+
+Pump bias finds a dead state at ss_cold (open)
+    In some mismatch samples at ss_cold the calibration-path bench's
+    operating point puts the pump's bias input near 0 V, so the pump gives
+    almost no current and the bench stops ("a pump current has the wrong
+    sign"). The pump's bias chain needs a start-up path.
+
+Pump path switch starves the up current at ss_cold and 1.1 V
+    At 1.62 V and -40 C the transmission gate from cpout to vctrl has
+    almost no overdrive at 1.1 V, so the up source loses headroom and its
+    current falls by 5.5% from 0.5 to 1.1 V. The mismatch after
+    calibration is 6.5% there against 3% (``cp_mismatch`` at ss_cold without
+    mismatch). The switch needs
+    lvt devices of larger width.
+
+Calibration in the whole circuit ends at the wrong code (open)
+    In the whole-synthesizer run at tt the search ends at code 30 where the
+    calibration-path bench finds 13 to 17 at the same corner. During the
+    pump phases vsense and vref move together by about 18 mV and differ by
+    only about 1 mV, so the comparator reads "up won" almost every time.
+    The VCO also drifts from 1788 to 1792 MHz during calibration with vctrl
+    held, which the short tuning runs do not show because they start from
+    an operating point rather than from zero volts. The loop still locks,
+    to within 4 ps at the end of the record, but only 1168 ns after
+    calibration (``pll`` at tt in the clean-clone run of commit 2da3e25).

@@ -27,21 +27,25 @@ Findings on the plan
        ``refi`` (``rst_retime``, transistors). The PFD takes ``cal`` through
        a latch that is transparent only while the reference is low. div2 and
        the counter reset asynchronously.
-     - ``pll`` bench prints ``first_error_ns``. The logic bench that checks
-       output edges is not built yet (pending ``logic_bench``).
+     - ``pll`` bench prints ``first_error_ns``; the logic testbench checks
+       that every output changes only after a falling reference edge and
+       that ``div_rst`` drops exactly one rising edge before ``cal`` falls;
+       ``benches/blocks/divider_restart.sp`` measures the first edge at
+       every corner.
    * - DR-2
      - Lock missed 1 us when the first divider edge was 1 to 1.5 ns late.
      - serious
      - The counter's first count is shortened by the divider latency.
      - ``pll`` bench (``lock`` row and ``first_error_ns``); the model's lock
-       estimate is not built yet.
+       estimate is not built yet and is listed as pending.
    * - DR-3
      - Phase margin fell to 47 to 49 degrees at the high-gain end because C2
        could not be smaller than the varactors' own capacitance.
      - serious
      - C2 includes the control-node capacitance, 600 uA pump, C1/C2 = 24,
        lock point kept within 0.6 to 1.0 V by band choice.
-     - ``phase_margin`` row of the model (not built yet).
+     - ``phase_margin`` row of the model, not built yet and listed as
+       pending.
    * - DR-4
      - The search stopped at the largest code below balance (0 to 1 LSB
        residual), and the offset budget missed the comparator and buffer
@@ -57,7 +61,8 @@ Findings on the plan
      - serious
      - ``pfd_clr`` holds both flip-flops reset in phase A and in reset.
      - ``spo`` bench requests calibration in normal mode while the reference
-       has set the up flip-flop and no divider edge has reset it.
+       has set the up flip-flop and no divider edge has reset it; the logic
+       testbench and the Icarus reset test check the reset state.
    * - DR-6
      - Calibration straight after reset had no room for a synchroniser or
        VCO start-up, so the count ran to 16 or 17 cycles.
