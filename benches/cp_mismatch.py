@@ -18,12 +18,6 @@ WINDOW = (3e-9, 8e-9)
 BASELINE = (-6e-9, -1e-9)
 
 
-def falling_after(time):
-    """First falling edge of the bench reference after a given time."""
-    cycle = int(np.ceil((time - calpath.REF_DELAY - PERIOD / 2) / PERIOD))
-    return calpath.REF_DELAY + PERIOD / 2 + cycle * PERIOD
-
-
 def plan(vctrl):
     # measure before calibration at cycles 4 to 6
     first = 4
@@ -31,7 +25,7 @@ def plan(vctrl):
 
     # calibrate at the lock voltage; the request is synchronised over two edges
     request = ref_edge(first + 2) + 10e-9
-    cal_end = falling_after(request) + 2 * PERIOD + 15 * PERIOD
+    cal_end = calpath.calibration_end(request)
     again = int(np.ceil((cal_end - calpath.REF_DELAY) / PERIOD)) + 2
 
     # Match the reference edges between calibration and the second

@@ -22,7 +22,7 @@ SETTLE_CYCLES = 2
 def plan(vlock):
     # Before the request the loop runs with no divider edges, so the up
     # flip-flop is left set when calibration starts.
-    cal_end = REQUEST + 3 * PERIOD + 15 * PERIOD
+    cal_end = calpath.calibration_end(REQUEST)
     first = int(np.ceil((cal_end - calpath.REF_DELAY) / PERIOD)) + 2
     edges, cycles = [], []
     for step_index, step in enumerate(STEPS):

@@ -17,12 +17,21 @@ RESET_RELEASE = 20e-9
 # the fb ramp 50 ps after its start, and refbuf is slower than the fb driver
 # by about 77 ps, so this lead aligns the two PFD inputs.
 FEEDBACK_LEAD = 277e-12
-CELLS = ["refbuf", "pfd", "cp", "trim_dac", "rrbuf", "sense", "comparator", "lpf", "bias", "logic_buf"]
 
 
 def ref_edge(cycle: int) -> float:
     """Rising edge of the bench reference source in a given cycle."""
     return REF_DELAY + cycle * PERIOD
+
+
+def calibration_end(request: float) -> float:
+    """Falling reference edge at which calibration ends after a request.
+
+    The request is synchronised over two falling edges, calibration starts
+    at the third and lasts 15 cycles.
+    """
+    cycle = int(np.ceil((request - REF_DELAY - PERIOD / 2) / PERIOD))
+    return REF_DELAY + PERIOD / 2 + cycle * PERIOD + 17 * PERIOD
 
 
 @dataclass
