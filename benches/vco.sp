@@ -27,6 +27,10 @@ Clo_n lo_n 0 50f
 .ic v(vp)=0.9 v(vn)=0.7
 .option noinit
 
+* Start the operating point near the varactor gate bias, where the varactor
+* model stays in range.
+.nodeset v(xvco.gate_vp)=1.15 v(xvco.gate_vn)=1.15 v(xvco.vgate)=1.15 v(xvco.vref)=1.15
+
 .control
 set num_threads=1
 save vp vn
@@ -45,13 +49,15 @@ foreach band 0 1 2 3 4 5 6 7
   foreach vc 0.5 1.1
     alterparam vc = $vc
     reset
-    tran 5p 22n 0 5p
+    * The frequency moves by about 2% while the swing grows, so it is read
+    * after start-up.
+    tran 5p 62n 0 5p
     let ta = -1
     let tb = -1
-    meas tran ta when v(vp)=v(vn) rise=1 td=10n
-    meas tran tb when v(vp)=v(vn) rise=16 td=10n
+    meas tran ta when v(vp)=v(vn) rise=1 td=40n
+    meas tran tb when v(vp)=v(vn) rise=31 td=40n
     if ta > 0 and tb > ta
-      let f = 15 / (tb - ta) / 1e6
+      let f = 30 / (tb - ta) / 1e6
     else
       let f = 0
       let ok = 0

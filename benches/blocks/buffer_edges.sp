@@ -18,7 +18,9 @@ vck ck 0 pulse(0 {vdd} 1n 50p 50p 2n 4n)
 vrst rst 0 0
 xd2 ck rst q2 vdd 0 div2
 
-.tran 2p 20n
+* A step limit that no source edge is a multiple of, so the step grid
+* never lands within 1e-22 s of a breakpoint
+.tran 2p 20n 0 1.93p
 .save v(vdd) v(ref) v(refi) v(logsrc) v(y) i(vck)
 
 .control
