@@ -1,8 +1,9 @@
-PFD and pump fixed charge at zero phase difference
+PFD and pump fixed charge in normal operation and in calibration
 
 .param per=31.25n
 .param start=2n
 .param fbshift=0
+.param fbw=3n
 
 * supplies and pump bias
 Vdd vdd 0 {vdd}
@@ -13,15 +14,22 @@ Ibias2 ibias2 0 10u
 Vref refs 0 PULSE(0 {vdd} {start} 0.5n 0.5n {per/2-0.5n} {per})
 Rref refs ref 50
 Xrefbuf ref refi vdd 0 refbuf
-Vfb fbs 0 PULSE(0 {vdd} {start+0.2n+fbshift} 0.1n 0.1n 3n {per})
 Xfbbuf fbs fb vdd 0 logic_buf
 cw_refi refi 0 25f
 cw_fb fb 0 20f
 
-* normal mode, cleared over the first edge
+* feedback pulses for the normal-mode cycles, none while the divider is held
+Vfb fbs 0 PWL(0 0
++ {start+0.2n+fbshift} 0 {start+0.3n+fbshift} {vdd} {start+0.2n+fbshift+fbw} {vdd} {start+0.3n+fbshift+fbw} 0
++ {start+0.2n+fbshift+per} 0 {start+0.3n+fbshift+per} {vdd} {start+0.2n+fbshift+per+fbw} {vdd} {start+0.3n+fbshift+per+fbw} 0
++ {start+0.2n+fbshift+2*per} 0 {start+0.3n+fbshift+2*per} {vdd} {start+0.2n+fbshift+2*per+fbw} {vdd} {start+0.3n+fbshift+2*per+fbw} 0
++ {start+0.2n+fbshift+3*per} 0 {start+0.3n+fbshift+3*per} {vdd} {start+0.2n+fbshift+3*per+fbw} {vdd} {start+0.3n+fbshift+3*per+fbw} 0
++ {start+0.2n+fbshift+4*per} 0 {start+0.3n+fbshift+4*per} {vdd} {start+0.2n+fbshift+4*per+fbw} {vdd} {start+0.3n+fbshift+4*per+fbw} 0)
+
+* cleared over the first edge, calibration from the fifth falling edge on
 Vclr clr 0 PWL(0 {vdd} 18n {vdd} 18.1n 0)
-Vcal cal 0 0
-Ven pen 0 0
+Vcal cal 0 PWL(0 0 {start+4.5*per+0.4n} 0 {start+4.5*per+0.5n} {vdd})
+Ven pen 0 PWL(0 0 {start+4.5*per+0.4n} 0 {start+4.5*per+0.5n} {vdd})
 
 * trim bits shared by both DACs, set by the search below
 Vt4 t4 0 0
@@ -51,14 +59,11 @@ Vdummys dummys 0 0.8
 .option method=gear trtol=1
 .control
 set noaskquit
-let vsup = 0
 op
-let vsup = v(vdd)
-set vhi = "$&vsup"
+let x = v(vdd)
+set vhi = "$&x"
 
-* measure the static down current, then the up current
-let x = -i(vouts)
-set idn_zero = "$&x"
+* measure the static up current
 alter Vsu dc=$vhi
 alter Vsub dc=0
 alter Vsd dc=0
@@ -68,7 +73,7 @@ let x = i(vouts)
 set iup = "$&x"
 echo "static up current $iup A"
 
-* search the down trim from the top bit, then try the half unit
+* search the down trim from the top bit
 alter Vsu dc=0
 alter Vsub dc=$vhi
 alter Vsd dc=$vhi
@@ -81,22 +86,25 @@ foreach bit 4 3 2 1 0
     alter Vt$bit dc=0
   end
 end
+
+* add the half unit if it lands nearer
 op
-let below = $iup + i(vouts)
+let x = $iup + i(vouts)
+set below = "$&x"
 alter Vth dc=$vhi
 op
-let above = -i(vouts) - $iup
-if above gt below
+let x = -i(vouts) - $iup
+if x gt $below
   alter Vth dc=0
 end
 op
 let x = -i(vouts)
 set idn = "$&x"
-let trim = 16*(v(t4) gt 0.5) + 8*(v(t3) gt 0.5) + 4*(v(t2) gt 0.5) + 2*(v(t1) gt 0.5) + (v(t0) gt 0.5) + 0.5*(v(th) gt 0.5)
-set code = "$&trim"
+let x = 16*(v(t4) gt 0.5) + 8*(v(t3) gt 0.5) + 4*(v(t2) gt 0.5) + 2*(v(t1) gt 0.5) + (v(t0) gt 0.5) + 0.5*(v(th) gt 0.5)
+set code = "$&x"
 echo "trim $code, down $idn A"
 
-* keep the trim levels for the transient
+* keep the trim levels, because reset returns every source to its deck value
 let x = $vhi*(v(t4) gt 0.5)
 set level4 = "$&x"
 let x = $vhi*(v(t3) gt 0.5)
@@ -110,19 +118,18 @@ set level0 = "$&x"
 let x = $vhi*(v(th) gt 0.5)
 set levelh = "$&x"
 
-* measure the buffer delays on the first edge, then line up fb with refi
+* line up fb with refi at mid-supply on the first edge
 save v(refi) v(fb)
+echo "running 6 ns transient for the buffer delays"
 tran 2p 6n
 let vh = 0.5*$vhi
 meas tran t_refi when v(refi)=vh rise=1
 meas tran t_fb when v(fb)=vh rise=1
-let shift = t_refi - t_fb
-set shift = "$&shift"
+let x = t_refi - t_fb
+set shift = "$&x"
 echo "fb shifted by $shift s"
 alterparam fbshift = $shift
 reset
-
-* restore the trim, because reset returns every source to its deck value
 alter Vt4 dc=$level4
 alter Vt3 dc=$level3
 alter Vt2 dc=$level2
@@ -130,63 +137,78 @@ alter Vt1 dc=$level1
 alter Vt0 dc=$level0
 alter Vth dc=$levelh
 
-* four pump cycles after the clear
+* three normal cycles, then three calibration pulses
 save v(refi) v(fb) i(vout) v(up) v(dn) @m.xcp.xmpo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcp.xmno.msky130_fd_pr__nfet_01v8_lvt[id]
-echo "running 145 ns transient"
-tran 2p 145n 0 20p
+echo "running 237 ns transient"
+tran 2p 237n 0 20p
 let vh = 0.5*$vhi
 let iu = @m.xcp.xmpo.msky130_fd_pr__pfet_01v8_lvt[id]
 let id = @m.xcp.xmno.msky130_fd_pr__nfet_01v8_lvt[id]
 let ihalf = 0.5*$iup
 
-* check that the inputs switch together on the measured edge
-meas tran e_refi when v(refi)=vh rise=5
-meas tran e_fb when v(fb)=vh rise=5
+* check that the inputs switch together
+meas tran e_refi when v(refi)=vh rise=4
+meas tran e_fb when v(fb)=vh rise=4
 let skew = 1e12*(e_fb - e_refi)
 
-* pump current pulses on the fourth edge
-meas tran up_on when iu=ihalf rise=4
-meas tran up_off when iu=ihalf fall=4
-meas tran dn_on when id=ihalf rise=4
-meas tran dn_off when id=ihalf fall=4
-meas tran up_rise when v(up)=vh rise=4
-meas tran dn_rise when v(dn)=vh rise=4
-meas tran up_fall when v(up)=vh fall=4
-meas tran dn_fall when v(dn)=vh fall=4
+* gate and current pulses on the fourth edge, normal mode
+meas tran up_rise when v(up)=vh rise=3
+meas tran dn_rise when v(dn)=vh rise=3
+meas tran up_fall when v(up)=vh fall=3
+meas tran dn_fall when v(dn)=vh fall=3
+meas tran up_on when iu=ihalf rise=3
+meas tran up_off when iu=ihalf fall=3
+meas tran dn_on when id=ihalf rise=3
+meas tran dn_off when id=ihalf fall=3
 
-* net charge over the last three cycles
-meas tran q3 integ i(vout) from={2n+1.5*31.25n} to={2n+4.5*31.25n}
-meas tran qu3 integ iu from={2n+1.5*31.25n} to={2n+4.5*31.25n}
-meas tran qd3 integ id from={2n+1.5*31.25n} to={2n+4.5*31.25n}
+* the same on the second calibration pulse
+meas tran cup_rise when v(up)=vh rise=5
+meas tran cdn_rise when v(dn)=vh rise=5
+meas tran cup_fall when v(up)=vh fall=5
+meas tran cdn_fall when v(dn)=vh fall=5
+meas tran cup_on when iu=ihalf rise=5
+meas tran cup_off when iu=ihalf fall=5
+meas tran cdn_on when id=ihalf rise=5
+meas tran cdn_off when id=ihalf fall=5
+
+* net charge, three cycles in each mode
+meas tran qn3 integ i(vout) from={2n+1.5*31.25n} to={2n+4.5*31.25n}
+meas tran qc3 integ i(vout) from={2n+4.6*31.25n} to={2n+7.5*31.25n}
 
 * print figures
-let iup_ua = 1e6*$iup
-echo "iup_ua = $&iup_ua"
-let idn_ua = 1e6*$idn
-echo "idn_ua = $&idn_ua"
+let x = 1e6*$iup
+echo "iup_ua = $&x"
+let x = 1e6*$idn
+echo "idn_ua = $&x"
 echo "trim_code = $code"
 echo "input_skew_ps = $&skew"
-let q_fix = 1e15*q3/3
-echo "q_fix_fc = $&q_fix"
-let q_up = 1e15*qu3/3
-echo "q_up_fc = $&q_up"
-let q_dn = 1e15*qd3/3
-echo "q_dn_fc = $&q_dn"
-let w_up = 1e12*(up_off - up_on)
-echo "up_width_ps = $&w_up"
-let w_dn = 1e12*(dn_off - dn_on)
-echo "dn_width_ps = $&w_dn"
-let on_skew = 1e12*(dn_on - up_on)
-echo "on_skew_ps = $&on_skew"
-let off_skew = 1e12*(dn_off - up_off)
-echo "off_skew_ps = $&off_skew"
-let t_rst = 1e12*(up_fall - up_rise)
-echo "t_rst_ps = $&t_rst"
-let gate_rise = 1e12*(dn_rise - up_rise)
-echo "gate_rise_skew_ps = $&gate_rise"
-let gate_fall = 1e12*(dn_fall - up_fall)
-echo "gate_fall_skew_ps = $&gate_fall"
-let q_offset = 1e12*q3/3/$iup
-echo "offset_equiv_ps = $&q_offset"
+let t_rst = 0.5*(up_fall - up_rise + dn_fall - dn_rise)
+let t_w = 0.5*(cup_fall - cup_rise + cdn_fall - cdn_rise)
+let x = 1e12*t_rst
+echo "t_rst_ps = $&x"
+let x = 1e9*t_w
+echo "t_w_ns = $&x"
+let q_norm = 1e15*qn3/3
+let q_cal = 1e15*qc3/3
+echo "q_norm_fc = $&q_norm"
+echo "q_cal_fc = $&q_cal"
+let x = q_norm - q_cal*t_rst/t_w
+echo "q_left_fc = $&x"
+let x = 1e12*(up_off - up_on - dn_off + dn_on)
+echo "width_diff_ps = $&x"
+let x = 1e12*(dn_on - up_on)
+echo "on_skew_ps = $&x"
+let x = 1e12*(dn_off - up_off)
+echo "off_skew_ps = $&x"
+let x = 1e12*(cup_off - cup_on - cdn_off + cdn_on)
+echo "cal_width_diff_ps = $&x"
+let x = 1e12*(dn_rise - up_rise)
+echo "gate_rise_skew_ps = $&x"
+let x = 1e12*(dn_fall - up_fall)
+echo "gate_fall_skew_ps = $&x"
+let x = 1e12*(cdn_rise - cup_rise)
+echo "cal_gate_rise_skew_ps = $&x"
+let x = 1e12*(cdn_fall - cup_fall)
+echo "cal_gate_fall_skew_ps = $&x"
 .endc
 .end
