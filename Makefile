@@ -14,7 +14,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 COSIM := $(BUILD)/cosim/cal_ctrl_cosim.so
 RTL := rtl/cal_ctrl_cosim.v rtl/cal_ctrl.sv
-TRANSISTOR_BENCHES := vco vco_startup buffer cp_mismatch spo pll
+TRANSISTOR_BENCHES := vco vco_startup buffer regulator bias_startup calpath pll
 
 .PHONY: all netlists logic cosim typ corners mc test check clean
 
@@ -42,9 +42,11 @@ $(COSIM): $(RTL)
 
 logic: cosim
 
-# whole synthesizer at typical: calibrate, then lock
+# whole synthesizer at typical: calibrate, then lock, following the bench's log
 typ: all
-	signoff sim $(CONFIG) pll --corner tt
+	signoff sim --out $(BUILD)/signoff/typ $(CONFIG) pll --corner tt & sim=$$!; \
+	tail --pid=$$sim -n +1 -F $(BUILD)/signoff/typ/spec/pll/tt/command.log 2> /dev/null; \
+	wait $$sim
 
 # every transistor bench at every corner, no mismatch
 corners: all
@@ -52,7 +54,7 @@ corners: all
 
 # one fixed-seed mismatch draw of the pump and calibration path
 mc: all
-	signoff sim -j $(JOBS) --samples 1 --seed $(SEED) --out $(BUILD)/signoff/mc-$(SEED) $(CONFIG) cp_mismatch spo
+	signoff sim -j $(JOBS) --samples 1 --seed $(SEED) --out $(BUILD)/signoff/mc-$(SEED) $(CONFIG) calpath
 
 test:
 	$(PYTHON) -m pytest -q tests

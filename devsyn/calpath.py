@@ -1,4 +1,4 @@
-"""Calibration path benches: PFD, pump, DAC, sense path and logic."""
+"""Calibration path deck: PFD, pump, DAC, sense path, comparator and logic."""
 
 from __future__ import annotations
 
@@ -8,39 +8,36 @@ import numpy as np
 
 from devsyn import logic, sim
 
-PERIOD = 31.25e-9
-REF_DELAY = 2e-9
-EDGE = 0.5e-9
+PERIOD = sim.PERIOD
 FB_WIDTH = 3e-9
-RESET_RELEASE = 20e-9
-# The bench reference crosses mid-supply half its edge after its start and
-# the fb ramp 50 ps after its start, and refbuf is slower than the fb driver
-# by about 77 ps, so this lead aligns the two PFD inputs.
-FEEDBACK_LEAD = 277e-12
+FB_EDGE = 0.1e-9
+# The offset needs the tight truncation error that XSPICE devices impose
+# (trtol 1); xtrtol 7 moved it by 1 to 4 ps. With that, the step limit is
+# set by cost and a 97.3 ps limit moves the offset by 0.02 ps from half of
+# it.
+MAX_STEP = "97.3p"
+XTRTOL = 1
+SENSE_FARAD = 1.5e-12
 
 
 def ref_edge(cycle: int) -> float:
-    """Rising edge of the bench reference source in a given cycle."""
-    return REF_DELAY + cycle * PERIOD
+    """Rising mid-supply crossing of the bench reference in a cycle."""
+    return sim.REF_DELAY + cycle * PERIOD
 
 
-def calibration_end(request: float) -> float:
-    """Falling reference edge at which calibration ends after a request.
-
-    The request is synchronised over two falling edges, calibration starts
-    at the third and lasts 15 cycles.
-    """
-    cycle = int(np.ceil((request - REF_DELAY - PERIOD / 2) / PERIOD))
-    return REF_DELAY + PERIOD / 2 + cycle * PERIOD + 17 * PERIOD
+def falling_edge(cycle: int) -> float:
+    """Falling mid-supply crossing of the bench reference after ref_edge(cycle)."""
+    return ref_edge(cycle) + PERIOD / 2
 
 
 @dataclass
 class Plan:
-    """What the bench source does around the calibration path."""
+    """What the bench sources do around the calibration path."""
 
     hold: list[tuple[float, float]]
     feedback_edges: list[float]
-    cal_request: float
+    rst_n: list[tuple[float, float]]
+    cal_req: list[tuple[float, float]]
     stop: float
     saves: list[str] = field(default_factory=list)
 
@@ -49,19 +46,26 @@ def pwl(points: list[tuple[float, float]]) -> str:
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
+def steps(points: list[tuple[float, float]], vdd: float, edge: float = 1e-9) -> list[tuple[float, float]]:
+    """Logic levels (time, 0 or 1) as piecewise-linear points with finite edges."""
+    out = [(0.0, points[0][1] * vdd)]
+    for time, level in points[1:]:
+        out += [(time, out[-1][1]), (time + edge, level * vdd)]
+    return out
+
+
 def feedback_pwl(edges: list[float], vdd: float) -> str:
     """Pulses rising at each edge, as a piecewise-linear source."""
     points = [(0.0, 0.0)]
     for edge in sorted(edges):
-        points += [(edge, 0.0), (edge + 0.1e-9, vdd), (edge + FB_WIDTH, vdd), (edge + FB_WIDTH + 0.1e-9, 0.0)]
+        points += [(edge, 0.0), (edge + FB_EDGE, vdd), (edge + FB_WIDTH, vdd), (edge + FB_WIDTH + FB_EDGE, 0.0)]
     return pwl(points)
 
 
 def deck(corner: sim.Corner, plan: Plan, output: str) -> str:
     vdd = corner.vdd
-    saves = ["v(refi)", "v(fb)", "i(vhold)", "v(l_cal)", "v(vsense)", "v(vref)"] + plan.saves
-    saves += [f"v(l_trim{bit})" for bit in range(5)]
-    request = plan.cal_request
+    saves = ["v(refi)", "v(fb)", "v(up)", "v(dn)", "i(vhold)", "v(l_cal)", "v(vsense)", "v(vref)"] + plan.saves
+    saves += [f"v(l_trim{bit})" for bit in range(5)] + ["v(l_trim_half)"]
     return f"""* Calibration path at {corner.name}
 {corner.preamble()}
 vdd vdd 0 {vdd}
@@ -70,18 +74,17 @@ xbias ibias ib_vco ib_cp ib_buf vdd 0 bias
 rvco vdd ib_vco 100k
 
 * reference and divider output from bench sources
-vrefsrc refsrc 0 pulse(0 {vdd} {REF_DELAY} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
-rref refsrc ref 50
+{sim.reference_source(vdd)}
 xrefbuf ref refi vdd 0 refbuf
 vfbsrc fbsrc 0 {feedback_pwl(plan.feedback_edges, vdd)}
 xfbdrv fbsrc fb vdd 0 logic_buf
 
-* control voltage held by the bench
+* control voltage held by the bench from the operating point on
 vhold vctrl 0 {pwl(plan.hold)}
 
-* reset released early, calibration on request
-vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {vdd})
-vreq cal_req 0 pwl(0 0 {request} 0 {request + 1e-9} {vdd})
+* reset and calibration request
+vrst rst_n 0 {pwl(steps(plan.rst_n, vdd))}
+vreq cal_req 0 {pwl(steps(plan.cal_req, vdd))}
 {logic.cosim_block(vdd, 'refi', 'rst_n', 'cal_req', 'comp_q')}
 * logic buffers
 xb_cal l_cal cal vdd 0 logic_buf
@@ -111,7 +114,8 @@ cw_cpout cpout 0 20f
 cw_refi refi 0 25f
 cw_fb fb 0 20f
 
-.tran 5p {plan.stop} 0 20p
+.option method={sim.METHOD} xtrtol={XTRTOL}
+.tran 5p {plan.stop} 0 {MAX_STEP}
 .control
 save {' '.join(saves)}
 run
@@ -123,6 +127,7 @@ wrdata {output} {' '.join(saves)}
 """
 
 
-def trim_code(table, time: float, half: float) -> int:
-    """The trim code the logic drives at a given time."""
-    return sum(int(np.interp(time, table.time, table[f"v(l_trim{bit})"]) > half) << bit for bit in range(5))
+def trim_code(table, time: float, half: float) -> float:
+    """The trim code the logic drives at a given time, with trim_half as 0.5."""
+    code = sum(int(np.interp(time, table.time, table[f"v(l_trim{bit})"]) > half) << bit for bit in range(5))
+    return code + 0.5 * (np.interp(time, table.time, table["v(l_trim_half)"]) > half)

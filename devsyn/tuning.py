@@ -1,38 +1,58 @@
-"""Band and control-voltage search on the VCO at one corner."""
+"""Band and lock-voltage search on the VCO at one corner."""
 
 from __future__ import annotations
 
-import numpy as np
+import re
+from dataclasses import dataclass
 
 from devsyn import sim
-from devsyn.waveform import WaveformError, crossings, frequency, read_table
 
-REFERENCE_HZ = 32e6
-MAX_STEP = "10p"
-# Gear integration rides through the edges of the divider and PFD where the
-# trapezoidal rule stalls, and every tuning run uses it so that presets match.
-METHOD = "gear"
-BANDS = range(8)
+# Whole-circuit runs and the tuning runs that set their presets share one
+# step limit, integration method and device bypass, so both see the same
+# numerical frequency error and the preset holds. The whole circuit must fit
+# its CPU budget, which sets the step: at 24.7 ps the trapezoidal rule runs
+# the VCO about 0.66% slow and device bypass moves it 0.11% back (Gear was
+# 1.8% slow at 19.3 ps). The limit is deliberately not a round number: with
+# xtrtol the step sits at this limit, and a step grid that lands on a source
+# breakpoint to within 1e-22 s stops ngspice with "timestep too small".
+MAX_STEP = "24.7p"
+OPTIONS = "method=trap bypass=1"
+# The whole circuit's XSPICE devices would cut trtol to 1, and xtrtol puts
+# it back to the default of the tuning runs, which have none. Its truncation
+# error is then loose, which a phase error of 50 ps tolerates.
+XTRTOL = 7
+RUN = 38e-9
+WINDOW_START = 17e-9
+PERIODS = 30
+SEARCH_VOLTS = 0.8
+SECOND_STEP = 0.2
 LIMITS = (0.35, 1.3)
-RUN = 90e-9
-WINDOW = 60e-9
 
 
-def vco_deck(corner: sim.Corner, band: int, vctrl: float, output: str) -> str:
-    """A short run of the VCO with its buffer, bias and divider load."""
-    vdd = corner.vdd
-    bits = [(band >> bit) & 1 for bit in (2, 1, 0)]
-    return f"""* VCO tuning point band {band} vctrl {vctrl:.4f}
-{corner.preamble()}
-vdd vdd 0 {vdd}
+@dataclass
+class Lock:
+    band: int
+    volts: float
+    hz: float
+    hz_per_volt: float
+
+
+def vco_circuit(vdd: float) -> str:
+    """The VCO with its bias, buffer and divider load, band and control from sources.
+
+    Each run starts from the operating point, where the varactor gate bias
+    has settled (from 0 V its regulator takes about 150 ns), and the tank
+    from a small imbalance.
+    """
+    return f"""vdd vdd 0 {vdd}
 iib vdd ibias 10u
-vb2 b2 0 {bits[0] * vdd}
-vb1 b1 0 {bits[1] * vdd}
-vb0 b0 0 {bits[2] * vdd}
-rb2 b2 band2 1k
-rb1 b1 band1 1k
-rb0 b0 band0 1k
-vctl vctrl 0 {vctrl}
+vb2 pb2 0 0
+vb1 pb1 0 0
+vb0 pb0 0 0
+rb2 pb2 band2 1k
+rb1 pb1 band1 1k
+rb0 pb0 band0 1k
+vctl vctrl 0 {SEARCH_VOLTS}
 xbias ibias ib_vco ib_cp ib_buf vdd 0 bias
 rcp vdd ib_cp 100k
 rbuf vdd ib_buf 100k
@@ -42,87 +62,152 @@ xdiv2 ck vdd half vdd 0 div2
 cckb ckb 0 8f
 clop lo_p 0 50f
 clon lo_n 0 50f
-.ic v(vp)={vdd / 2 + 0.05} v(vn)={vdd / 2 - 0.05}
-.option method={METHOD}
-.tran 5p {RUN * 1e9:g}n 0 {MAX_STEP}
+.nodeset v(xvco.gate_vp)={vdd * 0.64} v(xvco.gate_vn)={vdd * 0.64} v(xvco.vgate)={vdd * 0.64} v(xvco.vref)={vdd * 0.64}
+.ic v(vp)={vdd * 0.45 + 0.05} v(vn)={vdd * 0.45 - 0.05}
+.option {OPTIONS}
+"""
+
+
+def lock_deck(corner: sim.Corner, target_hz: float, extra: str = "", extra_control: str = "") -> str:
+    """One ngspice run that picks the band and finds its lock voltage.
+
+    The band is bisected at 0.8 V, the one of the two bracketing bands
+    nearer the target there is kept, and the lock voltage comes from two
+    secant steps on direct runs. extra adds elements to the deck and
+    extra_control adds lines after the first run.
+    """
+    vdd = corner.vdd
+    return f"""* VCO lock search at {corner.name}
+{corner.preamble()}{vco_circuit(vdd)}{extra}
 .control
-save v(vp) v(vn)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {output} v(vp) v(vn)
+set noaskquit
+let target = {target_hz}
+let vdd = {vdd}
+let hz = 0
+
+* bisect the bands at 0.8 V; frequency falls as the band number rises
+let low = 0
+let high = 7
+let at_low = 0
+let at_high = 0
+let band = 0
+let first = 1
+while high - low > 1
+  let band = floor((low + high) / 2)
+  let volts = {SEARCH_VOLTS}
+  {_run_block(extra_control)}
+  if hz >= target
+    let low = band
+    let at_low = hz
+  else
+    let high = band
+    let at_high = hz
+  end
+end
+
+* measure whichever end of the bracket bisection never ran
+let volts = {SEARCH_VOLTS}
+if at_low = 0
+  let band = low
+  {_run_block()}
+  let at_low = hz
+end
+if at_high = 0
+  let band = high
+  {_run_block()}
+  let at_high = hz
+end
+
+* keep the band nearer the target at 0.8 V
+let band = low
+let hz_a = at_low
+if target - at_high < at_low - target
+  let band = high
+  let hz_a = at_high
+end
+let volts_a = {SEARCH_VOLTS}
+
+* two secant steps on direct runs
+let volts = volts_a + {SECOND_STEP}
+if hz_a > target
+  let volts = volts_a - {SECOND_STEP}
+end
+{_run_block()}
+let volts_b = volts
+let hz_b = hz
+let volts = volts_b + (target - hz_b) * (volts_b - volts_a) / (hz_b - hz_a)
+let volts = max(min(volts, {LIMITS[1]}), {LIMITS[0]})
+{_run_block()}
+let volts_c = volts
+let hz_c = hz
+let lock = volts_c + (target - hz_c) * (volts_c - volts_b) / (hz_c - hz_b)
+echo "lock_band = $&band"
+echo "lock_volts = $&lock"
+echo "lock_secant_volts = $&volts_c"
+echo "lock_secant_hz = $&hz_c"
+let slope = (hz_c - hz_b) / (volts_c - volts_b)
+echo "lock_hz_per_volt = $&slope"
 .endc
 .end
 """
 
 
-def measure(corner: sim.Corner, band: int, vctrl: float, tag: str) -> float:
-    """Oscillation frequency in Hz at the end of a short run, once the varactor bias has settled."""
-    name = f"tune_{tag}_b{band}_{vctrl:.3f}".replace(".", "p")
-    output = f"{name}.txt"
-    sim.run(vco_deck(corner, band, vctrl, output), corner.folder, name)
-    table = read_table(corner.folder / output)
-    sim.check_span(table, RUN, name)
-    edges = crossings(table.time, table["v(vp)"] - table["v(vn)"], 0.0)
-    try:
-        hz = frequency(edges, WINDOW, RUN)
-    except WaveformError as error:
-        raise sim.SimulationError(f"band {band} at {vctrl} V does not oscillate: {error}") from None
-    print(f"band {band} vctrl {vctrl:.3f} V: {hz / 1e6:.2f} MHz", flush=True)
-    return hz
+def _run_block(extra_control: str = "") -> str:
+    """Control lines that run the VCO at band and volts and set hz (0 when it does not oscillate)."""
+    return f"""let b2 = floor(band / 4)
+  let b1 = floor((band - 4 * b2) / 2)
+  let b0 = band - 4 * b2 - 2 * b1
+  let vb2 = b2 * vdd
+  let vb1 = b1 * vdd
+  let vb0 = b0 * vdd
+  alter vb2 dc = $&vb2
+  alter vb1 dc = $&vb1
+  alter vb0 dc = $&vb0
+  alter vctl dc = $&volts
+  tran 5p {RUN} 0 {MAX_STEP}
+  let vd = v(vp) - v(vn)
+  let t_a = 0
+  let t_b = 0
+  meas tran t_a when vd=0 rise=1 from={WINDOW_START}
+  meas tran t_b when vd=0 rise={PERIODS + 1} from={WINDOW_START}
+  let hz = 0
+  if t_b > t_a
+    let hz = {PERIODS} / (t_b - t_a)
+  end
+  echo "tuning band $&band at $&volts V: $&hz Hz"
+  if first = 1
+{extra_control}
+  end
+  let first = 0
+  destroy all"""
 
 
-def find_band_and_preset(corner: sim.Corner, target_hz: float, start_hz: float | None = None) -> tuple[int, float, float | None]:
-    """Choose the band that locks target nearest 0.8 V, and the voltage for start_hz.
+POINT = re.compile(r"^tuning band (\S+) at (\S+) V: (\S+) Hz$", re.MULTILINE)
 
-    Returns band, the lock voltage for target_hz and the preset voltage
-    that gives start_hz in that band (None when no start_hz is asked for).
+
+def find_lock(corner: sim.Corner, target_hz: float, name: str = "lock", extra: str = "", extra_control: str = "") -> tuple[Lock, str]:
+    """Band and lock voltage for target_hz at this corner, from one ngspice run.
+
+    Returns the lock and the run's log, which holds any lines that
+    extra_control printed.
     """
-    # bisect for the two bands whose 0.8 V frequencies bracket the target;
-    # frequency falls as the band number rises
-    at_middle = {}
-    low, high = 0, len(BANDS) - 1
-    while high - low > 1:
-        band = (low + high) // 2
-        at_middle[band] = measure(corner, band, 0.8, "mid")
-        if at_middle[band] >= target_hz:
-            low = band
-        else:
-            high = band
-    for band in (low, high):
-        if band not in at_middle:
-            at_middle[band] = measure(corner, band, 0.8, "mid")
-    candidates = [low, high]
-
-    # fit each candidate's curve through three points and solve for the target
-    volts = np.array([0.6, 0.8, 1.0])
-    fits = {}
-    for band in candidates:
-        hz = np.array([measure(corner, band, 0.6, "fit"), at_middle[band], measure(corner, band, 1.0, "fit")])
-        fits[band] = np.polyfit(volts, hz, 2)
-    solutions = {band: solve(fits[band], target_hz) for band in candidates}
-    reachable = {band: v for band, v in solutions.items() if v is not None}
-    if not reachable:
-        raise sim.SimulationError(f"no band reaches {target_hz / 1e6:.1f} MHz within {LIMITS} V")
-    band = min(reachable, key=lambda b: abs(reachable[b] - 0.8))
-    lock = reachable[band]
-    if start_hz is None:
-        print(f"band {band}: lock {lock:.4f} V", flush=True)
-        return band, lock, None
-    preset = solve(fits[band], start_hz)
-    if preset is None:
-        raise sim.SimulationError(f"band {band} does not reach {start_hz / 1e6:.1f} MHz within {LIMITS} V")
-
-    # correct the preset once against a direct run
-    reached = measure(corner, band, preset, "check")
-    slope = np.polyval(np.polyder(fits[band]), preset)
-    preset += (start_hz - reached) / slope
-    print(f"band {band}: lock {lock:.4f} V, preset {preset:.4f} V", flush=True)
-    return band, lock, preset
-
-
-def solve(fit: np.ndarray, goal: float) -> float | None:
-    """Control voltage nearest 0.8 V at which a fitted band reaches goal."""
-    roots = np.roots(fit - np.array([0.0, 0.0, goal]))
-    real = [r.real for r in roots if abs(r.imag) < 1e-9 and LIMITS[0] <= r.real <= LIMITS[1]]
-    return float(min(real, key=lambda v: abs(v - 0.8))) if real else None
+    log = sim.run(lock_deck(corner, target_hz, extra, extra_control), corner.folder, name)
+    points = [(int(float(b)), float(v), float(f)) for b, v, f in POINT.findall(log)]
+    for band, volts, hz in points:
+        print(f"band {band} at {volts:.4f} V: {hz / 1e6:.2f} MHz", flush=True)
+    if len(points) < 5:
+        raise sim.SimulationError(f"{name}: the lock search ran only {len(points)} VCO points")
+    if any(hz <= 0 for _, _, hz in points):
+        raise sim.SimulationError(f"{name}: a VCO point did not oscillate")
+    band = int(sim.figure(log, "lock_band"))
+    volts = sim.figure(log, "lock_volts")
+    hz = sim.figure(log, "lock_secant_hz")
+    slope = sim.figure(log, "lock_hz_per_volt")
+    if not LIMITS[0] <= volts <= LIMITS[1]:
+        raise sim.SimulationError(f"{name}: band {band} locks at {volts:.3f} V, outside {LIMITS} V")
+    if abs(hz / target_hz - 1) > 2e-3:
+        raise sim.SimulationError(f"{name}: the last direct point is {hz / 1e6:.2f} MHz, too far from the target")
+    if slope <= 0:
+        raise sim.SimulationError(f"{name}: band {band} falls in frequency as the control voltage rises")
+    print(f"band {band}: lock {volts:.4f} V, {slope / 1e6:.1f} MHz/V", flush=True)
+    return Lock(band, volts, hz, slope), log

@@ -140,3 +140,33 @@ def integral(time: np.ndarray, signal: np.ndarray, start: float, stop: float) ->
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
     return float(np.trapezoid(v, t))
+
+
+def step_level(time: np.ndarray, signal: np.ndarray, edge: float, window: tuple[float, float],
+               before: tuple[float, float], after: tuple[float, float]) -> float:
+    """Mean of signal in a window after edge, less the idle level drawn through two quiet windows.
+
+    Each window is (start, stop) relative to edge. The idle level is a line
+    through the means of the before and after windows, taken at the middle
+    of the measured window, so a slow drift under the step cancels.
+    """
+    middle = edge + sum(window) / 2
+    during = average(time, signal, edge + window[0], edge + window[1])
+    points = [edge + sum(before) / 2, edge + sum(after) / 2]
+    if not points[0] < middle < points[1]:
+        raise WaveformError("the quiet windows must lie before and after the measured one")
+    levels = [average(time, signal, edge + start, edge + stop) for start, stop in (before, after)]
+    return during - float(np.interp(middle, points, levels))
+
+
+def pulse_widths(time: np.ndarray, signal: np.ndarray, level: float, start: float, stop: float) -> np.ndarray:
+    """Widths of the high pulses of signal that rise between start and stop."""
+    rises = crossings(time, signal, level, rising=True)
+    falls = crossings(time, signal, level, rising=False)
+    widths = []
+    for rise in rises[(rises > start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            raise WaveformError(f"the pulse rising at {rise:g} s never falls")
+        widths.append(later[0] - rise)
+    return np.array(widths)

@@ -14,8 +14,10 @@ from devsyn.waveform import (
     frequency,
     high_duration,
     integral,
+    pulse_widths,
     read_table,
     settle_time,
+    step_level,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -106,3 +108,35 @@ def test_integral_of_narrow_pulse():
     assert integral(time, current, 10.1e-9, PERIOD) == pytest.approx(0.6e-3 * 115e-12, rel=1e-6)
     with pytest.raises(WaveformError):
         integral(time, current, -1e-9, PERIOD)
+
+
+def test_step_level_removes_a_drifting_baseline():
+    # 600 uA for 10 ns on a baseline falling from 40 to 38 uA over 30 ns
+    time = np.linspace(0.0, 30e-9, 30001)
+    baseline = 40e-6 - 2e-6 * time / 30e-9
+    pulse = np.where((time >= 10e-9) & (time < 20e-9), 600e-6, 0.0)
+    level = step_level(time, baseline + pulse, 10e-9, (3e-9, 8e-9), (-6e-9, -1e-9), (13e-9, 18e-9))
+    assert level == pytest.approx(600e-6, rel=1e-4)
+    sink = step_level(time, baseline - pulse, 10e-9, (3e-9, 8e-9), (-6e-9, -1e-9), (13e-9, 18e-9))
+    assert sink == pytest.approx(-600e-6, rel=1e-4)
+
+
+def test_step_level_needs_quiet_windows_around_it():
+    time = np.linspace(0.0, 30e-9, 301)
+    with pytest.raises(WaveformError, match="before and after"):
+        step_level(time, time, 10e-9, (3e-9, 8e-9), (6e-9, 9e-9), (13e-9, 18e-9))
+
+
+def test_pulse_widths_of_unequal_pulses():
+    # 290 ps and 315 ps pulses, the second starting later, and one outside the span
+    time = np.array([0.0, 1e-9, 1.01e-9, 1.29e-9, 1.30e-9, 2e-9, 2.01e-9, 2.315e-9, 2.325e-9, 9e-9, 9.01e-9, 9.5e-9, 9.51e-9, 10e-9])
+    signal = np.array([0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0])
+    widths = pulse_widths(time, signal, 0.9, 0.5e-9, 5e-9)
+    assert np.allclose(widths, [290e-12, 315e-12], atol=1e-13)
+
+
+def test_pulse_widths_fails_on_an_open_pulse():
+    time = np.array([0.0, 1e-9, 1.01e-9, 2e-9])
+    signal = np.array([0.0, 0.0, 1.8, 1.8])
+    with pytest.raises(WaveformError, match="never falls"):
+        pulse_widths(time, signal, 0.9, 0.0, 2e-9)
