@@ -25,10 +25,38 @@ Pump built of unit fingers was slow to simulate
 
 PFD reset loop too slow for t_rst
     The first PFD put a mux, a reset NAND and an inverter chain in the reset
-    loop, so t_rst was 520 ps against 150 to 250 ps. The loop is now the
-    NAND, one RC delay cell and a complex gate at each flip-flop, and t_w
-    takes 16 more of the same RC cells. t_rst is 363 ps at tt
-    (``pfd_timing.sp``) and still misses its budget.
+    loop, so t_rst was 520 ps against 150 to 250 ps. A loop of the NAND, one
+    RC delay cell and a complex gate at each flip-flop brought it to 363 ps
+    at tt. The redrawn PFD resets through the detect gate and cell 1 alone,
+    with lvt pull-ups, and gives 198.7, 218.0 and 174.2 ps at tt, ss_cold
+    and ff_hot (``pfd_timing.sp``).
+
+Reset pulse and calibration pulse could not both meet their budgets
+    With the 16 cells passed once, t_w/t_rst is at most about 17 less the
+    loop overhead, and the budgets with a t_rst spread of 1.4 to 2 over the
+    corners need more. The first redraw gave t_rst 148 to 295 ps. In
+    calibration the same 16 cells are now passed twice, rising edge first
+    and then falling edge, so t_w/t_rst is 20.6 at tt and t_w is 4.10, 4.62
+    and 3.73 ns (``pfd_timing.sp``).
+
+Delay cells slow at ss_cold
+    At 1.62 V and -40 C a standard PFET is still off at mid-rail, so the
+    cell inverters and the loop pull-ups were slow and t_rst spread 2:1
+    between ss_cold and ff_hot. With lvt PFETs (L 0.35 um) the spread is
+    1.25 for t_rst and 1.24 for t_w.
+
+Minimum-length PFETs leak at ff_hot
+    ``pfet_01v8`` at L 0.15 um leaks 57 nA/um at ff and 85 C, against 4 pA
+    at L 0.5 um. Every dynamic node of the PFD flip-flops has a keeper or a
+    long-L device, and a set state holds for 94 ns at ff_hot.
+
+PFD input sensed the input slope
+    refi from refbuf (64 ps, 20 to 80%) against fb from a logic buffer
+    (40 ps) gave 6 ps of normal-mode skew in the old and the new PFD. A
+    low-threshold first stage and equal loads on both input pins brought it
+    to -1.9 ps at tt, and -6.4 ps remains at ss_cold (``pfd_timing.sp``).
+    With mismatch the skew spreads with a sigma of 3.0 ps at tt, against the
+    1.5 ps budget, which wider input and flip-flop devices would need.
 
 Up and down pulses differ in width
     The pump's up and down switch lines carry unequal gate loads, so the
@@ -48,12 +76,24 @@ Steering pairs broke before they made
     but up and dn through two inverters, so the paths differed in delay and
     the difference changed sign between tt and ss_cold. At dn turn-on the
     down pair broke before it made and its steering node fell from 0.75 to
-    0.45 V, and the static phase offset was 27 to 31 ps at tt (``spo``).
-    Each pair now comes from two identical cross-coupled inverter chains,
-    and make-before-break is set only by the final stages' strengths. The
-    fixed charge per cycle is -2.5, -4.6 and -1.8 fC at tt, ss_cold and
-    ff_hot in normal operation and +1.4, +3.4 and +2.2 fC in calibration
-    (``fixed_charge.sp``), and ``spo`` gives 5.5 ps at tt.
+    0.45 V, and the static phase offset was 27 to 31 ps at tt. Two identical
+    cross-coupled inverter chains per pair then gave a fixed charge per
+    cycle of -2.5, -4.6 and -1.8 fC at tt, ss_cold and ff_hot in normal
+    operation against +1.4, +3.4 and +2.2 fC in calibration.
+
+Complementary pump gates one inverter apart broke before make
+    In the redrawn PFD, driving upb from one inverter and up from two gave
+    -29 fC per cycle at tt. An always-on transmission gate sized to the
+    second inverter's delay now drives the complement. What calibration
+    leaves, Q_norm - Q_cal t_rst/t_w, is +0.41, +0.47 and +1.63 fC at tt,
+    ss_cold and ff_hot (``fixed_charge.sp``), and it moves by about 8 fC
+    for 0.5 um of the matching gates, so it must be checked again after
+    extraction.
+
+Fixed-charge deck lost its values between plots
+    ``fixed_charge.sp`` defined a value with ``let`` after one operating
+    point and read it after the next, which opens a new plot, so every run
+    was voided. Values kept across plots now go through ``set``.
 
 Fixed-charge deck lost its trim
     ``fixed_charge.sp`` re-ran the pump after ``alterparam`` and ``reset``,
@@ -126,19 +166,64 @@ Whole-circuit run stops at ss_cold (open)
     not help. The cause is not found yet, so the ``pll`` bench gives no
     figure at ss_cold.
 
-Pump bias finds a dead state at ss_cold (open)
-    In some mismatch samples at ss_cold the calibration-path bench's
-    operating point puts the pump's bias input near 0 V, so the pump gives
-    almost no current and the bench stops ("a pump current has the wrong
-    sign"). The pump's bias chain needs a start-up path.
+Pump bias had no start-up path
+    The pump's cascode bias loop (vbpc through MPRC to nbias, nbias through
+    MNB to vbpc) has a zero-current state, and the whole circuit powered up
+    into it at tt. A 2 ns supply ramp also pulls ibias up to the supply
+    through the up sources' gate capacitance, and the 10 uA input alone
+    needs over 100 ns to pull it back. A weak pull-up (MSTP) now holds node
+    ``start`` high until MSTN, a mirror of nbias, pulls it low, and while
+    ``start`` is high MSTB pulls vbpc down and MSTI pulls ibias down. At the
+    conducting point ``start`` sits at 9 to 32 mV and the two pull-downs
+    leak at most 0.02 nA. ``bias_startup`` gives 39 to 51 ns over 5 samples
+    at tt, ss_cold and ff_hot, and 30 to 57 ns at 1.62 and 1.98 V, -40 and
+    85 C. With the path disabled in a scratch copy the bias stays dead at tt
+    and ss_cold and settles in 162 ns at ff_hot. ``cp_current`` gives the
+    same currents, LSB and trim range as before at all three corners.
 
-Pump path switch starves the up current at ss_cold and 1.1 V
-    At 1.62 V and -40 C the transmission gate from cpout to vctrl has
-    almost no overdrive at 1.1 V, so the up source loses headroom and its
-    current falls by 5.5% from 0.5 to 1.1 V. The mismatch after
-    calibration is 6.5% there against 3% (``cp_mismatch`` at ss_cold without
-    mismatch). The switch needs
-    lvt devices of larger width.
+Start-up strength set the settling tail
+    Pulling ibias down too hard took it below its operating point before
+    nbias rose far enough to release the start-up. ibias then recovered
+    through the 10 uA diode with a 7 to 11 ns time constant, and the up and
+    down currents overshot 3 to 5 times. With MSTI 2 um wide the ss_cold
+    figure was 64 ns instead of 48 ns. The sizes come from a sweep at all
+    three corners.
+
+Nodeset acted as an initial condition
+    Under ``uic`` ngspice starts a transient from the ``.nodeset`` values.
+    The nodeset of ``bias_startup``, meant only for the reference operating
+    point, started every ramp near the conducting state and moved the
+    ss_cold figure from 48 to 66 ns. The deck now scales the nodeset by a
+    parameter that the ramps set to zero.
+
+Sense switches starved the pump at ss_cold
+    The transmission gates from cpout to vctrl and to vsense were
+    standard-threshold devices, 20 and 40 um at L 0.15. At 1.62 V and -40 C
+    both devices have almost no overdrive between about 0.7 and 1.1 V, so
+    600 uA dropped 200 to 500 mV across the gate and the up source ran out
+    of headroom. Through the sense cell the up current moved by 4.1% over
+    0.37 to 1.23 V and up minus down by 2.2% of Icp (``cp_current`` at
+    ss_cold), and the calibration path left 6.4% after calibration
+    (``calpath`` at ss_cold). Both gates are now lvt, nfet 20/0.15 and pfet
+    60/0.35, and they stay identical so that calibration sees the current of
+    normal operation. In calibration they add 0.23 to 0.32 pF to the sense
+    node, against 0.14 to 0.17 pF before (``sense_switch.sp``).
+
+Up cascode could not hold the current at 1.62 V
+    The lvt up cascode (300/0.35) has an intrinsic gain of only 8 to 10,
+    and its bias left the up sources 0.27 to 0.41 V of drain voltage where
+    they need 0.13 to 0.16 V. With the output held directly the up current
+    still fell 3% from 0.37 to 1.23 V at 1.62 V and ff_hot, and no fixed
+    cascode bias met 2% at both tt and ff_hot. A folded amplifier (MNIU to
+    MNMF, about 40 uA) now drives the cascode gate so that the up sources'
+    drain follows the reference drain, and the up sources copy MPD at equal
+    drain voltage even where the cascode enters triode. Through the lvt
+    switches the up current moves by at most 0.74% over 0.37 to 1.23 V at
+    1.62 V, and up minus down by at most 0.37% of Icp (``cp_current``). The
+    amplifier's loop has 64 to 78 degrees of phase margin at 1.62 to 1.98 V
+    over the three corners, checked in a scratch deck that is not part of
+    the sign-off. At equal drain voltage the 66.7 um up sources gave 604 uA
+    at tt, so they are 66.2 um.
 
 Calibration in the whole circuit ends at the wrong code (open)
     In the whole-synthesizer run at tt the search ends at code 30 where the
@@ -150,3 +235,115 @@ Calibration in the whole circuit ends at the wrong code (open)
     an operating point rather than from zero volts. The loop still locks,
     to within 4 ps at the end of the record, but only 1168 ns after
     calibration (``pll`` at tt in the clean-clone run of commit 2da3e25).
+
+Internal series-resistance nodes stopped the whole circuit
+    Every device carried nrd and nrs of 0.29/W, so each had internal
+    source and drain nodes that the extracted netlist will not have. With
+    them the whole circuit stopped with "timestep too small" at a pulse
+    breakpoint, at such an internal node (48.875 ns, ss_cold). nrd and nrs
+    are now 0 on every device. On a 100 ns slice at tt this and the sine
+    reference below took the whole circuit from 2.27 to 1.78 CPU-s per
+    simulated ns with xtrtol 1.
+
+Pulse reference breakpoints stopped the whole circuit
+    With nrd and nrs removed and xtrtol 7 the whole circuit still stopped
+    at the pulse reference's second falling breakpoint (48.875 ns at tt,
+    trouble node vdd#branch). The bench reference is now a 32 MHz sine
+    through 50 ohm, as a crystal oscillator gives, squared by refbuf. It has
+    no breakpoints.
+
+Step grid landed on the end time
+    With xtrtol 7 the whole circuit's step sits at its limit, and runs with
+    a 10 ps limit stopped with a 1.25e-23 s step exactly at the end time
+    (60.3 ns and 100 ns slices at tt), and ``buffer_edges.sp`` stopped the
+    same way at 19.05 ns with its 2 ps limit. The limits are now 19.3 ps
+    and 1.93 ps, which no source breakpoint or end time of the benches is a
+    multiple of.
+
+Integration error moved the VCO in the whole circuit
+    At a 19.3 ps step limit Gear ran the VCO 1.8% slow (band 3 at 1.1 V, tt:
+    1832.7 MHz against 1866.2 MHz at 5 ps) and the trapezoidal rule 0.4%
+    slow (1860.5 against 1867.9 MHz). The whole circuit and the VCO runs
+    that set its band and preset use the trapezoidal rule with the same
+    options, so both carry the same error and the preset still holds.
+
+Whole circuit over its CPU budget
+    With the leaner PFD and counter the whole circuit still took 35.6
+    CPU-minutes at tt for its 1.87 us record (19.3 ps limit), about 23 ms
+    for each of 96,700 time points, three Newton iterations each, most of it
+    in device evaluation. A 24.7 ps limit with device bypass took 20.3
+    CPU-minutes for the same record. Bypass moves the VCO by +0.11%, as a
+    whole circuit with bypass against a preset run without it showed, so
+    the tuning runs use it too, and the step makes the trapezoidal rule run
+    the VCO about 0.66% slow. The loop settled in 576.8 ns at 19.3 ps and
+    in 764.3 ns at 24.7 ps with bypass, where it started 0.227% off instead
+    of 0.120% (``pll`` at tt, both runs).
+
+Tuning runs read the VCO before its varactor bias settled
+    From 0 V the varactor-gate regulator slews vgate for about 150 ns
+    (-0.20, 0.34, 0.85 and 1.156 V at 20, 60, 100 and 150 ns; band 3,
+    0.69 V, tt). The band and preset search read the frequency 60 to 90 ns
+    after such a start, so band 3 read 1791.8 MHz at 0.6 V and 1792.2 MHz
+    at 0.8 V. The search now starts each point from the operating point,
+    with a nodeset on the varactor gate bias, and reads it 17 to 35 ns
+    later, 0.06% above its settled value. Band 4 then rises from 1781.0 MHz
+    at 0.8 V to 1808.0 MHz at 1.0 V (tt, trapezoidal rule at 19.3 ps). The
+    preset comes from power-up runs instead (see the next note).
+
+Off bank nodes settled for microseconds
+    The bottom plates of a switched-off bank are pulled to vdd by a
+    0.42/10 um PMOS. The tank swing pumps them through the MIM capacitors,
+    and with so weak a pull-up they settled over microseconds. After a
+    power-up with vctrl held at 0.69 V the VCO rose from 1773.0 to
+    1777.0 MHz between 150 and 770 ns and was still rising (band 3, tt),
+    which is the drift during calibration that the first whole-circuit run
+    showed. The pull-ups are 0.42/1 um now. The VCO reaches 1780.9 MHz by
+    300 ns and stays within 0.01% after that. The whole-circuit bench takes
+    its preset from a power-up run of the VCO with its filter and fixture,
+    read at the time calibration ends, and aims 0.115% above the target.
+
+VCO coverage was read during start-up
+    The ``vco`` bench read each band from 10 to 22 ns after an operating
+    point, while the swing was still growing, and after nrd and nrs were
+    removed the varactor model's range errors in that operating point
+    voided the run. The bench now reads 40 to 62 ns, with a nodeset on the
+    varactor gate bias. At tt it gives 1663.9 to 2009.6 MHz and 37.9%
+    overlap.
+
+Counter cells were slow to simulate
+    Four 83-device 2/3 cells made the counter 332 of the whole circuit's
+    850 devices. Cells 2 to 4 are now two single-phase clocked flip-flops
+    each (33 devices), and the first cell (38 devices, ``div23_first``) adds
+    a separate modout stage held low in reset, because no reset state that
+    merges modout and the swallow state gives a first count independent of
+    nsel. The first-edge error is within 2 ps of the old counter's at every
+    corner (``divider_restart.sp``), and the counter passes nsel 0 to 15 at
+    ss_cold and ff_hot (``divider_nsel.sp``).
+
+Single-phase counter stage shared charge with its output
+    The first single-phase counter cells put the clocked PMOS of each first
+    stage next to the supply. While fin was high and qb fell, the node above
+    the logic devices, still at vdd, shared its charge onto xq and lifted it
+    to 0.8 V, so yq discharged part way and qb rose again. The counter
+    divided by 54 and 46 for nsel 13 and 11 at ss_cold
+    (``divider_speed.sp``). The clocked device now sits next to the stage
+    output.
+
+Long-channel delay stages lost their swing
+    Two 0.27 um inverters matched the delay of div2's four minimum
+    synchroniser-clock inverters within 6 ps at every corner, but at ss_cold
+    and 3.08 GHz ckd swung only between 0.91 and 1.82 V, so the synchroniser
+    never saw a low clock and div2 stayed in reset (``divider_fmax.sp``).
+    The four minimum inverters stay.
+
+First counter cell had no speed margin
+    The transmission-gate counter divided by 30 instead of 29 at 1.32 GHz
+    input at ss_cold (``divider_fmax.sp``), so it met 1.1 GHz with no
+    margin. The single-phase cells work to 2.2 GHz there.
+
+div2 synchroniser toggled at the VCO rate
+    The precharged second stage of div2's reset synchroniser discharged and
+    recharged on every VCO cycle while the divider ran, because its input
+    stays high, and div2 drew 147 uA at tt and 1.792 GHz
+    (``divider_restart.sp``). A stage that holds while its input stays high
+    brought it to 108 uA.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in
 it. They worked concrete cases through it by hand and reported only faults
 they could show. The table keeps each finding, its fix and what covers it
-in this project. A later reading of the plan added the cases at the end.
+in this project. Later readings of the plan and of the first whole circuit
+added the cases at the end.
 
 Findings on the plan
 --------------------
@@ -53,14 +54,14 @@ Findings on the plan
      - serious
      - A half-unit DAC cell is switched on after the search. t_w is made of
        the cells that make t_rst.
-     - ``spo`` row over 10 samples at each corner, ``cp_mismatch`` prints the
-       final code.
+     - ``static_phase_offset`` row (``calpath`` bench) over 10 samples at
+       each corner; ``calpath`` prints the final code.
    * - DR-5
      - Nothing cleared the PFD when calibration started, so an up flip-flop
        left set pumped into the sense node and the first decision was wrong.
      - serious
      - ``pfd_clr`` holds both flip-flops reset in phase A and in reset.
-     - ``spo`` bench requests calibration in normal mode while the reference
+     - ``calpath`` bench requests calibration in normal mode while the reference
        has set the up flip-flop and no divider edge has reset it; the logic
        testbench and the Icarus reset test check the reset state.
    * - DR-6
@@ -96,19 +97,20 @@ Findings on the plan
      - serious
      - vsense is compared with a matched reference capacitor reset by an
        identical switch.
-     - ``spo`` and ``cp_mismatch`` at every corner and sample.
+     - ``calpath`` at every corner and sample.
    * - DR-11
      - Standard-threshold input pairs have no current at ss, 1.62 V, -40 C.
      - serious
      - lvt input pairs in rrbuf and the comparator, lvt PMOS pair in the VCO.
-     - ``buffer`` row at 0.5, 0.8 and 1.1 V at every corner; ``cp_mismatch``
+     - ``buffer`` row at 0.5, 0.8 and 1.1 V at every corner; ``calpath``
        at ss_cold.
    * - DR-12
      - With 1 pF the first decisions swung 288 mV and the up source left
        saturation at 1.1 V and 1.62 V.
      - serious
      - Csense is 1.5 pF and the pump works from 0.37 to 1.23 V at 1.62 V.
-     - ``cp_mismatch`` at 0.5 and 1.1 V at every corner and sample.
+     - ``cp_mismatch`` row (``calpath``, worst of 0.5, 0.8 and 1.1 V) at
+       every corner and sample.
 
 Second reading of the plan
 --------------------------
@@ -126,11 +128,11 @@ Second reading of the plan
      - Calibrating again at each control voltage would report only the
        search residual and hide a mismatch that grows across 0.5 to 1.1 V.
      - serious
-     - The trim is found once per corner and sample at 0.8 V, with the
-       comparator and the logic, and held while the currents are measured at
-       0.5, 0.8 and 1.1 V.
-     - ``cp_mismatch`` bench (calibrates at 0.8 V in every run, then
-       measures at the row's voltage).
+     - The trim is found once per corner and sample at the lock voltage,
+       with the comparator and the logic, and held while the currents are
+       measured at 0.5, 0.8 and 1.1 V.
+     - ``calpath`` bench (one calibration, then the currents at the three
+       voltages).
    * - R2-2
      - The divider restart depended on the routed logic's clock-to-output
        delay, which the co-simulation replaces with a constant.
@@ -154,3 +156,129 @@ Second reading of the plan
        loop has locked. The whole-circuit bench presets the filter to stand
        for a loop that has acquired.
      - Datasheet interface rules. No on-chip preset is built.
+
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - The pump's cascode bias loop had a zero-current state and no start-up
+       path. The whole circuit powered up into it, the pump gave no current
+       during calibration and the search ran to code 30 on the comparator's
+       own offset.
+     - fatal
+     - A start-up path in cp (MSTP, MSTN, MSTB, MSTI) pulls vbpc and ibias
+       down until nbias conducts, then turns off.
+     - ``bias_startup`` row at every corner over 5 samples, from 2 ns and
+       10 us ramps; ``pll`` bench prints ``trim_code`` and saves the bias
+       nodes.
+   * - DR-14
+     - The whole circuit stopped with "timestep too small" at a pulse
+       breakpoint, at a MOS device's internal source node.
+     - serious
+     - nrd and nrs are 0 on every device, the bench reference is a sine, and
+       the step limit is not a multiple of any breakpoint spacing.
+     - ``pll`` bench at every corner.
+   * - DR-15
+     - CI took about 375 CPU-minutes, which 2 cores cannot finish in 120
+       minutes.
+     - serious
+     - One ``calpath`` run per corner and sample in place of the offset and
+       mismatch benches, a record that ends six periods past 1 us after
+       calibration, leaner counter and PFD, and the run table of the plan.
+     - README gives each bench's CPU time from the last whole run.
+   * - DR-16
+     - Fixed charge that calibration does not see left 4 to 8 ps after
+       calibration.
+     - serious
+     - Matched input paths in both modes and injection that cancels, so that
+       the normal-mode charge less the calibration charge times t_rst/t_w is
+       within 1.8 fC.
+     - ``calpath`` prints ``q_norm_fc``, ``q_cal_fc``, ``t_rst_ps`` and the
+       offset; ``static_phase_offset`` row.
+   * - DR-17
+     - t_rst was 363 ps against 150 to 250 ps.
+     - minor
+     - Shorter reset path with the t_w cells of the same kind.
+     - ``calpath`` prints ``t_rst_ps``; the model's spur row.
+   * - DR-18
+     - The cpout-to-vctrl gate starved the up current at 1.1 V, 1.62 V and
+       -40 C, so the mismatch after calibration was 6.5% there.
+     - serious
+     - Switches with enough overdrive over the whole range, or steering at
+       the pump.
+     - ``cp_mismatch`` row (``calpath``) at every corner and sample.
+   * - DR-19
+     - Every schematic was a grid of devices joined by labels, without
+       wires.
+     - serious
+     - Each leaf is redrawn by hand with wires and devices placed by
+       function.
+     - Read at the next review; the PFD, pump and DAC are redrawn with their
+       layouts.
+   * - DR-20
+     - The offset bench's lock voltage came from a three-point fit.
+     - minor
+     - The lock voltage comes from two secant steps on direct VCO runs, in
+       one ngspice run with the band search.
+     - ``calpath`` prints ``vlock`` and ``f_lock_mhz``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - Stepping the held control voltage before the offset left C1 settling
+       through R with far more charge than the offset's.
+     - fatal
+     - vctrl is held at the lock voltage from the operating point. The bench
+       calibrates, finds the offset, then measures the currents after
+       calibration, and after an ``rst_n`` pulse the currents before it.
+     - ``calpath`` at every corner and sample.
+   * - DR-22
+     - A record ending exactly 1 us after calibration let an unsettled loop
+       print the record length as its lock time.
+     - serious
+     - The record ends six periods past 1 us after calibration, and the
+       bench fails when the loop has not settled.
+     - ``lock_typical`` and ``lock`` rows.
+   * - DR-23
+     - The CPU budget did not close, and a calibration path with every
+       measurement took about 4.4 CPU-minutes.
+     - serious
+     - Two cycles per current window, the lock voltage from one ngspice run,
+       and the run table of the plan.
+     - README gives each bench's CPU time.
+   * - DR-24
+     - A start-up bench that takes its settled currents from the end of its
+       own record passes a dead bias.
+     - serious
+     - The reference currents come from the conducting operating point with
+       a nodeset, and a current below 90% of it 400 ns after the supply
+       voids the run.
+     - ``bias_startup`` row; the planted start-up fault comes with the
+       faults.
+   * - DR-25
+     - A pump whose up and down currents each move 2% over the range can
+       leave 3.2 to 3.4% at 1.1 V after calibration at 0.6 V.
+     - serious
+     - Up minus down changes by at most 1.5% of Icp between any lock voltage
+       in 0.6 to 1.0 V and 0.5 or 1.1 V.
+     - ``cp_mismatch`` row (``calpath``, worst of 0.5, 0.8 and 1.1 V) at
+       every corner and sample.
