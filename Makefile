@@ -54,7 +54,7 @@ corners: all
 
 # one fixed-seed mismatch draw of the pump and calibration path
 mc: all
-	signoff sim -j $(JOBS) --samples 1 --seed $(SEED) --out $(BUILD)/signoff/mc-$(SEED) $(CONFIG) calpath
+	signoff sim -j $(JOBS) --seed $(SEED) --out $(BUILD)/signoff/mc-$(SEED) $(CONFIG) calpath
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Calibration path: offset and pump currents after calibration at the lock voltage."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -222,6 +223,7 @@ def main():
     print(f"lsb_charge_fc = {-fit[0] * 1e15:.3f}")
     print(f"before_pct = {worst['before']:.3f}")
     print(f"after_pct = {worst['after']:.3f}")
+    print(f"cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
 
 
 if __name__ == "__main__":

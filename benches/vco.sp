@@ -24,12 +24,15 @@ Clo_p lo_p 0 50f
 Clo_n lo_n 0 50f
 
 * start from a small imbalance, start-up has its own bench
-.ic v(vp)=0.9 v(vn)=0.7
+.ic v(vp)={0.45*vdd+0.1} v(vn)={0.45*vdd-0.1}
 .option noinit
 
 * Start the operating point near the varactor gate bias, where the varactor
-* model stays in range.
-.nodeset v(xvco.gate_vp)=1.15 v(xvco.gate_vn)=1.15 v(xvco.vgate)=1.15 v(xvco.vref)=1.15
+* model stays in range. Gmin stepping passes the varactor model through
+* thousands of volts at ss_cold (a cosh overflow), so a failed first Newton
+* solve goes to source stepping instead, which ramps every source from 0 V.
+.option gminsteps=0
+.nodeset v(xvco.gate_vp)=1.18 v(xvco.gate_vn)=1.18 v(xvco.vgate)=1.18 v(xvco.vref)=1.19
 
 .control
 set num_threads=1

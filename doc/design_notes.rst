@@ -150,21 +150,27 @@ Filter's C1 started empty in the whole-circuit run
 
 Trapezoidal integration stalled at edges
     The whole circuit stopped with "timestep too small" at 49 ns on a bias
-    node. Gear integration runs through, so the whole-circuit bench and the
-    VCO tuning runs that set its preset use it.
+    node. Gear integration ran through, so the whole-circuit bench used it
+    at first. The stall came from the internal series-resistance nodes and
+    the pulse reference's breakpoints (both below); with them gone the
+    trapezoidal rule runs through at every corner, and the whole circuit
+    uses it because Gear runs the VCO slower at the same step (see
+    "Integration error moved the VCO in the whole circuit").
 
 KLU was slower than the default solver
     On a 50 ns slice of the whole circuit KLU ran for more than ten minutes
     where the default sparse solver took 71 s, so it is not used.
 
-Whole-circuit run stops at ss_cold (open)
-    At ss_cold the whole-synthesizer transient stops with "timestep too
-    small" exactly where the bench reference starts its second falling edge
-    (48.875 ns), while the same deck runs through at tt and ff_hot. Shifting
-    the reference by 0.3 ns moves the stop with it. Adding ``rshunt``,
+Whole-circuit run stopped at ss_cold
+    At ss_cold the whole-synthesizer transient stopped with "timestep too
+    small" exactly where the bench reference started its second falling edge
+    (48.875 ns), while the same deck ran through at tt and ff_hot. Shifting
+    the reference by 0.3 ns moved the stop with it. Adding ``rshunt``,
     raising ``gmin``, ``trtol = 1`` and looser ``abstol`` and ``vntol`` did
-    not help. The cause is not found yet, so the ``pll`` bench gives no
-    figure at ss_cold.
+    not help. The cause was the devices' internal series-resistance nodes
+    together with the pulse's breakpoints; with nrd and nrs at 0 and a sine
+    reference the ``pll`` bench runs through at ss_cold (see the two notes
+    on them below).
 
 Pump bias had no start-up path
     The pump's cascode bias loop (vbpc through MPRC to nbias, nbias through
@@ -225,7 +231,7 @@ Up cascode could not hold the current at 1.62 V
     the sign-off. At equal drain voltage the 66.7 um up sources gave 604 uA
     at tt, so they are 66.2 um.
 
-Calibration in the whole circuit ends at the wrong code (open)
+Calibration in the whole circuit ended at the wrong code
     In the whole-synthesizer run at tt the search ends at code 30 where the
     calibration-path bench finds 13 to 17 at the same corner. During the
     pump phases vsense and vref move together by about 18 mV and differ by
@@ -235,6 +241,15 @@ Calibration in the whole circuit ends at the wrong code (open)
     an operating point rather than from zero volts. The loop still locks,
     to within 4 ps at the end of the record, but only 1168 ns after
     calibration (``pll`` at tt in the clean-clone run of commit 2da3e25).
+    Two causes were found: the pump's cascode bias had powered up into its
+    zero-current state, so the pump gave almost no charge during
+    calibration ("Pump bias had no start-up path"), and the off bank nodes
+    drifted ("Off bank nodes settled for microseconds"). With both fixed the
+    whole circuit at tt ends calibration at code 15, where ``calpath`` at
+    tt gives 15 and 16 over its samples, and its bias currents are within
+    1% of their final values 53.5 ns after the supply, before ``rst_n``
+    rises at 120 ns (``pll`` at tt, working-tree run with the bias nodes
+    saved).
 
 Internal series-resistance nodes stopped the whole circuit
     Every device carried nrd and nrs of 0.29/W, so each had internal
@@ -309,6 +324,17 @@ VCO coverage was read during start-up
     voided the run. The bench now reads 40 to 62 ns, with a nodeset on the
     varactor gate bias. At tt it gives 1663.9 to 2009.6 MHz and 37.9%
     overlap.
+
+VCO coverage operating point left the varactor model's range at ss_cold
+    At ss_cold the first Newton solve of the ``vco`` bench's operating point
+    failed, and dynamic gmin stepping took the varactor's charge expression
+    through -5895 V, so ngspice printed "out of range for cosh" errors and
+    the run was void although it printed 1631.9 to 2038.7 MHz (``vco`` at
+    ss_cold, working tree). Nodesets of 1.15 to 1.19 V on the varactor gate
+    bias and more Newton iterations did not help. The bench now turns gmin
+    stepping off, so a failed first solve goes to source stepping, which
+    ramps every source from 0 V and keeps the varactor in range. The three
+    corners then give the same frequencies with no error in the log.
 
 Counter cells were slow to simulate
     Four 83-device 2/3 cells made the counter 332 of the whole circuit's

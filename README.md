@@ -40,7 +40,7 @@ The figures below come from one `signoff run` of commit 2da3e25 in a clean clone
 | `make typ` | Runs the whole synthesizer on transistors at the typical corner: power-up, calibration, then lock, and prints the figures. |
 | `make check` | Runs the tests and then the whole sign-off, `signoff run signoff/devsyn.toml`. |
 | `make corners` | Runs every transistor bench at every corner without mismatch. |
-| `make mc SEED=1` | Runs the pump mismatch and static phase offset benches for one fixed-seed mismatch draw. |
+| `make mc SEED=1` | Runs the calibration-path bench over the locked number of mismatch samples, drawn from seed `SEED`. |
 | `make logic` | Builds the calibration logic for co-simulation. Its testbench and flow run as the `logic` and `flow` benches. |
 
 The figures above come from the sign-off command `signoff`, which is a tool this project needs: it runs the project's benches at the corners and samples of the locked specification and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
