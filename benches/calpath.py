@@ -95,6 +95,7 @@ def plan(vlock, lead):
         rst_n=[(0.0, 0), (RESET_RELEASE, 1), (reset_at, 0), (reset_at + 5e-9, 1)],
         cal_req=[(0.0, 0), (REQUEST, 1), (ref_edge(RESET_CYCLE - 1), 0)],
         stop=stop,
+        precise=(ref_edge(OFFSET_FIRST) - PERIOD, ref_edge(AFTER_FIRST - 1) + PERIOD / 2),
         saves=["v(l_sense_rst)", "v(l_comp_clk)"],
     )
     return bench, offset_cycles, windows

@@ -12,11 +12,16 @@ PERIOD = sim.PERIOD
 FB_WIDTH = 3e-9
 FB_EDGE = 0.1e-9
 # The offset needs the tight truncation error that XSPICE devices impose
-# (trtol 1); xtrtol 7 moved it by 1 to 4 ps. With that, the step limit is
-# set by cost and a 97.3 ps limit moves the offset by 0.02 ps from half of
-# it.
-MAX_STEP = "97.3p"
+# (trtol 1); xtrtol 7 moved it by 1 to 4 ps. It also needs reltol 1e-4,
+# which the run sets only while the offset cycles run: at 1e-3 one tt sample
+# read -6.4 ps where 2e-5 gave -12.6 ps, and the rest of the run costs half
+# as much at 1e-3. The trapezoidal rule is nearer the tight result than Gear
+# at the same tolerance.
+METHOD = "trap"
+MAX_STEP = "293p"
 XTRTOL = 1
+RELTOL = 1e-3
+PRECISE_RELTOL = 1e-4
 SENSE_FARAD = 1.5e-12
 
 
@@ -39,6 +44,7 @@ class Plan:
     rst_n: list[tuple[float, float]]
     cal_req: list[tuple[float, float]]
     stop: float
+    precise: tuple[float, float]
     saves: list[str] = field(default_factory=list)
 
 
@@ -114,11 +120,22 @@ cw_cpout cpout 0 20f
 cw_refi refi 0 25f
 cw_fb fb 0 20f
 
-.option method={sim.METHOD} xtrtol={XTRTOL}
+.option method={METHOD} xtrtol={XTRTOL} reltol={RELTOL}
 .tran 5p {plan.stop} 0 {MAX_STEP}
 .control
 save {' '.join(saves)}
+
+* tighten the tolerance for the offset cycles only
+stop when time > {plan.precise[0]:.6e}
 run
+delete all
+option reltol={PRECISE_RELTOL}
+stop when time > {plan.precise[1]:.6e}
+resume
+delete all
+option reltol={RELTOL}
+resume
+
 set wr_singlescale
 set wr_vecnames
 wrdata {output} {' '.join(saves)}

@@ -16,9 +16,6 @@ PERIOD = 1 / REFERENCE_HZ
 # period in, so the source starts at 0 V with the supply.
 REF_DELAY = PERIOD / 4
 REF_SOURCE_OHMS = 50
-# Block runs integrate with Gear, which rides through the pump and PFD edges
-# without ringing.
-METHOD = "gear"
 SPICE_INIT = "set ngbehavior=hsa\nset num_threads=1\n"
 # The kit's varactor model reports "out of range for cosh" on some Newton
 # iterations of the operating point and then converges, so that notice alone

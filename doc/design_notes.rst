@@ -336,6 +336,40 @@ VCO coverage operating point left the varactor model's range at ss_cold
     ramps every source from 0 V and keeps the varactor in range. The three
     corners then give the same frequencies with no error in the log.
 
+Calibration-path offset moved with the simulator tolerance
+    With Gear, xtrtol 1, a 97.3 ps step limit and the default reltol of
+    1e-3, the offset of tt mismatch sample 1 read -9.4 ps, and -12.2 ps with
+    reltol 1e-4 and half the step. A charge integrated by the simulator
+    itself (a 1 F capacitor fed with the held source's current) in place of
+    the trapezoid sum of the record gave -6.5 and -12.1 ps for the same two
+    settings, so the error lies in the solution, not in the post-processing.
+    Gear with reltol 2e-5 and a 48.65 ps limit gave -12.6 ps. The trapezoidal
+    rule with reltol 1e-4 gave -12.4 ps at a 293 ps limit and -12.3 ps at
+    147 ps, and -6.4 ps at reltol 1e-3. The bench now runs the trapezoidal
+    rule at a 293 ps limit with reltol 1e-3, and tightens reltol to 1e-4
+    from one cycle before the offset cycles to the end of the last one
+    (``stop``, ``option``, ``resume`` in one ngspice run). That gives -12.4
+    and +0.65 ps for samples 1 and 2, within 0.06 ps of reltol 1e-4
+    throughout at half the step (-12.3 and +0.71 ps), and costs 2.7 to 2.8
+    CPU-minutes a run against 4.7 to 4.8 with reltol 1e-4 throughout (all
+    at tt, samples 1 and 2 of the default seed, scratch copies of the bench
+    with only these settings changed, the machine at a load of 2 to 7).
+
+VCO gain at the lock point depended on the step
+    The whole-circuit bench found the 1.792 GHz lock at ss_cold in band 3
+    at 0.66 V with 59 MHz/V, below the 85 MHz/V at which the loop still
+    settles in 1 us. Those figures came from tuning runs at the whole
+    circuit's 19.3 ps step, which runs the VCO slow and moves the lock
+    point. ``vco_kvco.sp`` reads every band at 13 control voltages with a
+    5 ps step and takes the gain at the lock point of each channel: 120.7
+    to 139.6 MHz/V at tt, 137.0 to 185.2 MHz/V at ss_cold and 106.6 to
+    128.4 MHz/V at ff_hot, with lock points from 0.69 to 0.90 V (``signoff
+    sim signoff/blocks.toml vco_kvco`` at each corner, on the schematics of
+    commit 3babe1b). The lowest gain, 106.6 MHz/V for 1.728 GHz at ff_hot,
+    is 25% above 85 MHz/V. The whole circuit's 24.7 ps step with device
+    bypass still runs the VCO about 0.55% slow, so its lock points sit
+    higher on the tuning curves than the true ones.
+
 Counter cells were slow to simulate
     Four 83-device 2/3 cells made the counter 332 of the whole circuit's
     850 devices. Cells 2 to 4 are now two single-phase clocked flip-flops

@@ -27,9 +27,7 @@ Clo_n lo_n 0 50f
 * Start each point from the operating point with a nodeset near the varactor
 * gate bias, because the varactor model leaves its range from a poor guess.
 * The tank starts from a small imbalance.
-.nodeset v(xvco.vgate)=1.18 v(xvco.gate_vp)=1.18 v(xvco.gate_vn)=1.18
-.nodeset v(xvco.vgate_lo)=0.98 v(xvco.gate_lo_vp)=0.98 v(xvco.gate_lo_vn)=0.98
-.nodeset v(xvco.vref)=0.98 v(xvco.vfb)=0.98
+.nodeset v(xvco.vgate)=1.18 v(xvco.gate_vp)=1.18 v(xvco.gate_vn)=1.18 v(xvco.vref)=1.19
 .ic v(vp)={vdd / 2 + 0.05} v(vn)={vdd / 2 - 0.05}
 .option noinit
 
