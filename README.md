@@ -2,7 +2,7 @@
 
 Devsyn is an integer-N charge-pump frequency synthesizer IP for the local oscillator of a low-power radio on SKY130. It multiplies a 32 MHz reference by 54, 56 or 58 to give the channels 1.728, 1.792 and 1.856 GHz, and its VCO covers 1.70 to 1.90 GHz in eight capacitor bands. It runs from 1.62 to 1.98 V over -40 to 85 °C.
 
-Its main figure is the static phase offset after an on-chip calibration of the pump's up/down mismatch. During calibration both PFD inputs take the reference and the PFD reset pulse is widened from about 0.3 ns to about 4 ns, so the mismatch current integrates on a 1.5 pF sense capacitor while the loop filter holds. A StrongARM comparator reads the sign of that charge and a successive-approximation search sets a 5-bit trim of the down current in 15 reference cycles. In normal operation the reset pulse is short and the loop keeps its bandwidth.
+Its main figure is the static phase offset after an on-chip calibration of the pump's up/down mismatch. During calibration both PFD inputs take the reference and the PFD reset pulse is widened from about 0.2 ns to about 4 ns, so the mismatch current integrates on a 1.5 pF sense capacitor while the loop filter holds. A StrongARM comparator reads the sign of that charge and a successive-approximation search sets a 5-bit trim of the down current in 15 reference cycles. In normal operation the reset pulse is short and the loop keeps its bandwidth.
 
 ```
  ref -> refbuf -> pfd -up/dn-> cp + trim_dac -> sense -> lpf -vctrl-> vco -> vco_buf -> lo_p, lo_n
@@ -15,23 +15,40 @@ Its main figure is the static phase offset after an on-chip calibration of the p
 
 ## Results
 
-The figures below come from one `signoff run` of commit 2da3e25 in a clean clone (`.ci/run`, 87 minutes on 8 cores), on schematics with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the Python model is not built. Rows that are not met are listed in `signoff/pending`.
+The figures below come from one `.ci/run` of commit 795e082 in a clean clone, with an empty HOME: `signoff run` ended SIGNOFF OPEN in 38.9 minutes on 8 cores, shared with other simulations, and the whole CI used 156.6 CPU-minutes. Every figure is from schematics with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the Python model is not built. Rows that are not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Static phase offset after calibration, 10 samples | at most 10 ps | 0.3 to 13.1 ps | calibration fails in several samples | 0.5 to 12.4 ps | transistors (schematic) |
-| Pump mismatch after calibration, 0.5 to 1.1 V, 5 samples | at most 3% | 0.07 to 2.42% | up to 6.7%, some samples fail | 0.00 to 1.69% | transistors (schematic) |
-| Calibration length | at most 15 cycles | 15 | no figure | 15 | transistors (schematic) |
-| Lock within 50 ps after calibration | at most 1000 ns | 1168 ns (not met) | run stops at 48.9 ns | 889.6 ns | transistors (schematic) |
+| Static phase offset after calibration, 10 samples | at most 10 ps | 0.6 to 12.4 ps (2 above) | 3.5 to 19.1 ps (7 above) | 13.5 to 33.0 ps (all above) | transistors (schematic) |
+| Pump mismatch after calibration, 0.5 to 1.1 V, 10 samples | at most 3% | 0.25 to 0.96% | 0.14 to 0.86% | 0.40 to 1.00% | transistors (schematic) |
+| Pump mismatch before calibration, 10 samples | at most 12% | 0.23 to 6.59% | 0.56 to 7.11% | 0.51 to 6.05% | transistors (schematic) |
+| Calibration length | at most 15 cycles | 15 | 15 | 15 | transistors (schematic) |
+| Lock within 50 ps after calibration | at most 1000 ns | 420.5 ns | 513.8 ns | 764.5 ns | transistors (schematic) |
+| VCO offset when the loop closes | at least 0.1% | 0.1176% | 0.1076% | 0.1232% | transistors (schematic) |
 | Supply current while locked | at most 8 mA | 5.49 mA | | | transistors (schematic) |
-| VCO lowest frequency | at most 1700 MHz | 1657.0 | 1629.5 | 1655.1 | schematic |
-| VCO highest frequency | at least 1900 MHz | 1997.7 | 2008.8 | 1921.5 | schematic |
-| Adjacent band overlap | at least 20% | 38.5 | 25.3 | 45.1 | schematic |
-| VCO start-up from seeded noise | at most 200 ns | 47.0 | 111.4 | 43.7 | schematic |
-| Buffer phase margin, both load states | at least 60 deg | 84.0 to 85.7 | 88.2 to 91.9 | 80.4 to 82.9 | schematic |
+| Pump bias start-up, 5 samples | at most 100 ns | 48.6 to 52.0 ns | 57.6 to 60.7 ns | 41.6 to 45.9 ns | schematic |
+| VCO lowest frequency | at most 1700 MHz | 1663.9 | 1631.9 | 1659.9 | schematic |
+| VCO highest frequency | at least 1900 MHz | 2009.6 | 2038.7 | 1929.7 | schematic |
+| Adjacent band overlap | at least 20% | 37.9 | 28.0 | 44.5 | schematic |
+| VCO start-up from seeded noise | at most 200 ns | 44.0 | 86.8 | 39.4 | schematic |
+| Buffer phase margin, 0.5 to 1.1 V | at least 60 deg | 84.1 to 85.7 | 88.3 to 92.0 | 80.4 to 83.0 | schematic |
+| Regulator phase margin | at least 60 deg | 65.1 | 70.0 | 60.5 | schematic |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
 | Routed logic: violations, setup and hold slack at slow and fast Liberty | 0, at least 0 | 0; 6.37, 0.73, 8.36, 0.10 ns | | | OpenROAD flow |
 | Phase margin, reference spur, model agreement | 50 deg, -55 dBc, 3 ps | not built | | | model |
+
+### CPU time
+
+| Bench | Runs in `signoff run` | CPU per run | Source |
+|---|---|---|---|
+| `pll` | 3 | 21.9, 22.0 and 25.3 min for the whole-circuit transient at tt, ss_cold and ff_hot, plus about 1.5 min of tuning runs | the bench's `transient_cpu_min` in the CI run above |
+| `calpath` | 30 | 1.8 to 2.5 min | the bench's `cpu_min` in the CI run above |
+| `vco` | 3 | 2.6 to 2.7 min | the CI run's decks at each corner, run again alone under `time` |
+| `vco_startup` | 3 | 1.1 to 1.2 min | as for `vco` |
+| `regulator` | 3 | 16 to 20 s | as for `vco`, tt and ss_cold |
+| `buffer` | 9 | 8 to 10 s | as for `vco`, tt and ss_cold at 0.8 V |
+| `bias_startup` | 15 | 5 to 6 s | as for `vco`, tt and ss_cold sample 1 |
+| `logic`, `flow` | 1 each | the rest, about 5 min with the build | the CI run's total less the above |
 
 ## Using it
 
@@ -41,6 +58,7 @@ The figures below come from one `signoff run` of commit 2da3e25 in a clean clone
 | `make check` | Runs the tests and then the whole sign-off, `signoff run signoff/devsyn.toml`. |
 | `make corners` | Runs every transistor bench at every corner without mismatch. |
 | `make mc SEED=1` | Runs the calibration-path bench over the locked number of mismatch samples, drawn from seed `SEED`. |
+| `signoff sim signoff/blocks.toml vco_kvco --corner tt` | Runs one block deck of `benches/blocks/` at one corner, outside the sign-off. |
 | `make logic` | Builds the calibration logic for co-simulation. Its testbench and flow run as the `logic` and `flow` benches. |
 
 The figures above come from the sign-off command `signoff`, which is a tool this project needs: it runs the project's benches at the corners and samples of the locked specification and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
