@@ -292,7 +292,13 @@ Whole circuit over its CPU budget
     the tuning runs use it too, and the step makes the trapezoidal rule run
     the VCO about 0.66% slow. The loop settled in 576.8 ns at 19.3 ps and
     in 764.3 ns at 24.7 ps with bypass, where it started 0.227% off instead
-    of 0.120% (``pll`` at tt, both runs).
+    of 0.120% (``pll`` at tt, both runs). In the clean-clone CI run of
+    commit 795e082 the whole-circuit transients took 21.9, 22.0 and 25.3
+    CPU-minutes at tt, ss_cold and ff_hot, the calibration-path runs 1.8 to
+    2.5, and the whole CI 156.6 CPU-minutes, with every core busy. The
+    ff_hot transient and about a third of the calibration-path runs are
+    above their shares of the budget (24 and 2 CPU-minutes), which the
+    model and the planted faults still have to fit beside.
 
 Tuning runs read the VCO before its varactor bias settled
     From 0 V the varactor-gate regulator slews vgate for about 150 ns

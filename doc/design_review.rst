@@ -110,7 +110,9 @@ Findings on the plan
      - serious
      - Csense is 1.5 pF and the pump works from 0.37 to 1.23 V at 1.62 V.
      - ``cp_mismatch`` row (``calpath``, worst of 0.5, 0.8 and 1.1 V) at
-       every corner and sample.
+       every corner and sample, and ``net_change_pct`` of ``cp_current.sp``
+       (0.31, 0.24 and 0.36% at tt, ss_cold and ff_hot, ``signoff sim
+       signoff/blocks.toml cp_current`` on commit 2bde326).
 
 Second reading of the plan
 --------------------------
@@ -215,7 +217,9 @@ Review of the first whole circuit
      - serious
      - Switches with enough overdrive over the whole range, or steering at
        the pump.
-     - ``cp_mismatch`` row (``calpath``) at every corner and sample.
+     - ``cp_mismatch`` row (``calpath``) at every corner and sample, and
+       ``up_variation_pct`` of ``cp_current.sp`` over 0.37 to 1.23 V (0.05,
+       0.14 and 0.04% at tt, ss_cold and ff_hot, same runs as DR-25).
    * - DR-19
      - Every schematic was a grid of devices joined by labels, without
        wires.
@@ -281,4 +285,6 @@ Review of the changed plan
      - Up minus down changes by at most 1.5% of Icp between any lock voltage
        in 0.6 to 1.0 V and 0.5 or 1.1 V.
      - ``cp_mismatch`` row (``calpath``, worst of 0.5, 0.8 and 1.1 V) at
-       every corner and sample.
+       every corner and sample, and ``net_change_pct`` of ``cp_current.sp``
+       (0.31, 0.24 and 0.36% at tt, ss_cold and ff_hot, ``signoff sim
+       signoff/blocks.toml cp_current`` on commit 2bde326).
