@@ -16,7 +16,7 @@ COSIM := $(BUILD)/cosim/cal_ctrl_cosim.so
 RTL := rtl/cal_ctrl_cosim.v rtl/cal_ctrl.sv
 TRANSISTOR_BENCHES := vco vco_startup buffer regulator bias_startup calpath pll
 
-.PHONY: all netlists logic cosim typ corners mc test check clean
+.PHONY: all netlists logic cosim typ corners mc crossings test check clean
 
 all: netlists cosim
 
@@ -55,6 +55,18 @@ corners: all
 # one fixed-seed mismatch draw of the pump and calibration path
 mc: all
 	signoff sim -j $(JOBS) --seed $(SEED) --out $(BUILD)/signoff/mc-$(SEED) $(CONFIG) calpath
+
+# each block's shortest deck at the corner crossings, outside CI
+# The buffer deck takes its input level from --at, so it runs in a second call
+# into a subfolder. Both calls run even if the first one fails.
+crossings: netlists
+	status=0; \
+	signoff sim -j $(JOBS) --out $(BUILD)/signoff/crossings signoff/crossings.toml \
+	  buffer_edges pfd_timing cp_current bias_startup sense_hold comparator lpf \
+	  vco_startup regulator bias_mirror divider_speed divider_restart || status=1; \
+	signoff sim -j $(JOBS) --out $(BUILD)/signoff/crossings/buffer --at vcm=0.5,0.8,1.1 \
+	  signoff/crossings.toml buffer || status=1; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
