@@ -63,7 +63,7 @@ crossings: netlists
 	status=0; \
 	signoff sim -j $(JOBS) --out $(BUILD)/signoff/crossings signoff/crossings.toml \
 	  buffer_edges pfd_timing cp_current bias_startup sense_hold comparator lpf \
-	  vco_startup regulator bias_mirror divider_speed divider_restart || status=1; \
+	  vco_startup regulator bias_mirror divider_speed divider_restart vco_buf || status=1; \
 	signoff sim -j $(JOBS) --out $(BUILD)/signoff/crossings/buffer --at vcm=0.5,0.8,1.1 \
 	  signoff/crossings.toml buffer || status=1; \
 	exit $$status

@@ -154,9 +154,11 @@ and ``divider_nsel`` (683 s), and ``bias_mirror`` for the mirror, with
      - ``restart_ok`` is 1, the first fb edge lands within 0.5 ns of the
        reference edge after release, and every ratio is exact.
    * - vco_buf
-     - none
-     -
-     - No deck prints a figure of vco_buf (see Failures).
+     - ``blocks/vco_buf.sp``
+     - 12
+     - ``vco_buf_ok`` is 1: the buffer draws at most 1.2 mA with 50 fF on
+       each LO pin, every output reaches within 10% of both rails, and div2
+       divides ck by 2.
 
 Results
 -------
@@ -164,6 +166,10 @@ Results
 Every figure below comes from ``make crossings JOBS=2`` on commit 2bde326,
 working tree, with the schematics as committed. All 48 runs and the 12 buffer
 runs completed without an ngspice error.
+The vco_buf figures come from a later run of the same configuration,
+``signoff sim -j 2 signoff/crossings.toml vco_buf`` on commit 44974b8,
+working tree, after its deck was added. The smallest margin there is the LO
+high level at ss_cold, 1.564 V of 1.62 V.
 
 ss_cold
 ~~~~~~~
@@ -230,9 +236,9 @@ ss_cold
      - first edge 0.318 ns late, ratios exact
      - works
    * - vco_buf
-     - none
-     -
-     - not shown
+     - vco_buf
+     - 0.537 mA, lo_p 1.564 V high, lo_p rise 136.8 ps, ck duty 54.2%
+     - works
 
 ff_hot_1v62
 ~~~~~~~~~~~
@@ -299,9 +305,9 @@ ff_hot_1v62
      - first edge 0.265 ns early, ratios exact
      - works
    * - vco_buf
-     - none
-     -
-     - not shown
+     - vco_buf
+     - 0.710 mA, lo_p 1.581 V high, lo_p rise 118.0 ps, ck duty 52.0%
+     - works
 
 ss_rc_low
 ~~~~~~~~~
@@ -368,9 +374,9 @@ ss_rc_low
      - first edge 0.249 ns early, ratios exact
      - works
    * - vco_buf
-     - none
-     -
-     - not shown
+     - vco_buf
+     - 0.701 mA, lo_p 1.729 V high, lo_p rise 129.8 ps, ck duty 51.1%
+     - works
 
 ff_rc_high
 ~~~~~~~~~~
@@ -437,9 +443,9 @@ ff_rc_high
      - first edge 0.276 ns early, ratios exact
      - works
    * - vco_buf
-     - none
-     -
-     - not shown
+     - vco_buf
+     - 0.797 mA, lo_p 1.811 V high, lo_p rise 96.8 ps, ck duty 50.2%
+     - works
 
 Failures
 --------
@@ -463,13 +469,6 @@ PFD down pulse wider than t_rst
    from the output paths and not from the reset loop. Design notes, "Up and
    down pulses differ in width", traces such a difference to the unequal gate
    loads of the pump's switch lines.
-
-vco_buf not shown
-   No deck measures vco_buf. ``vco_startup.sp``, ``regulator.sp`` and
-   ``blocks/vco_drift.sp`` load the VCO with it but read only the tank, so
-   nothing shows that vco_buf drives div2 and the LO pins at any corner. A
-   deck that reads its output swing and edges into its real loads is needed
-   before this block can count as checked at the crossings.
 
 Findings
 --------
