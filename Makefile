@@ -16,7 +16,7 @@ COSIM := $(BUILD)/cosim/cal_ctrl_cosim.so
 RTL := rtl/cal_ctrl_cosim.v rtl/cal_ctrl.sv
 TRANSISTOR_BENCHES := vco vco_startup buffer regulator bias_startup calpath pll
 
-.PHONY: all netlists logic cosim typ corners mc crossings test check clean
+.PHONY: all netlists logic cosim typ corners mc crossings test check clean layout
 
 all: netlists cosim
 
@@ -67,6 +67,15 @@ crossings: netlists
 	signoff sim -j $(JOBS) --out $(BUILD)/signoff/crossings/buffer --at vcm=0.5,0.8,1.1 \
 	  signoff/crossings.toml buffer || status=1; \
 	exit $$status
+
+# draw the trim DAC with Magic's own device generators
+layout:
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/trim_dac.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  layout/trim_dac.tcl < /dev/null > $(BUILD)/layout/trim_dac.log 2>&1
+	@test -s $(BUILD)/layout/trim_dac.gds || { tail -20 $(BUILD)/layout/trim_dac.log; echo "magic wrote no trim_dac.gds"; exit 1; }
+	@grep -E '^(trim_dac is|Total DRC)' $(BUILD)/layout/trim_dac.log
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -413,3 +413,19 @@ div2 synchroniser toggled at the VCO rate
     stays high, and div2 drew 147 uA at tt and 1.792 GHz
     (``divider_restart.sp``). A stage that holds while its input stays high
     brought it to 108 uA.
+
+Split trim DAC fingers were no longer binary
+    The DAC's units are single devices whose widths (24.52, 12.38, 6.29,
+    3.49, 1.897 and 1.056 um) compensate the narrow-width effect, so their
+    currents at the pump's bias are binary: 74.5, 37.4, 18.6, 9.32, 4.64
+    and 2.33 uA at tt. The first layout splits MU4, MU3 and MU2 into fingers
+    of about 3.1 um for a common centroid, and those fingers carry the
+    current density of the narrow units. The extracted DAC then gives 62.8,
+    31.9, 16.2, 9.28, 4.63 and 2.34 uA, so its range shrinks by 15% and the
+    steps at codes 4 and 16 are about half an LSB off (operating points of
+    ``cp_current.sp`` at tt with each trim bit alone, on the schematic and
+    on the extracted netlist of commit 2bde326's DAC). Schematic and layout
+    must share one unit finger, with the bits as 16, 8, 4, 2 and 1 units and
+    the half bit as a unit of twice the length, before the DAC's layout can
+    replace its schematic.
+
