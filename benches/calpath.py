@@ -45,6 +45,10 @@ cw_refi refi 0 30f
 vfbsrc fbsrc 0 pwl(0 0 20n 0 {20e-9 + calpath.FB_EDGE} {vdd})
 xfbdrv fbsrc fb vdd 0 logic_buf
 cw_fb fb 0 25f
+
+* The PFD's input stages load both pins, held cleared here, so that the
+* measured lead centres the offset sweep on zero delay.
+xpfdload refi fb 0 0 vdd load_up load_upb load_dn load_dnb vdd 0 pfd
 """
     control = f"""    meas tran refi_at when v(refi)={vdd / 2} rise=1
     meas tran fb_at when v(fb)={vdd / 2} rise=1

@@ -429,3 +429,57 @@ Split trim DAC fingers were no longer binary
     the half bit as a unit of twice the length, before the DAC's layout can
     replace its schematic.
 
+PFD input stage sensed the reference slope
+    Each PFD input entered through a NAND with a 0.42 um PMOS against an
+    8 um NMOS, whose low threshold had been set at tt to cancel the slower
+    refi edge. With the bench's sine through refbuf, refi has a 180 to
+    190 ps edge against 45 to 80 ps on fb, and the up clock moved by
+    -11.6 ps at ss_cold and +22.4 ps at ff_hot against the down clock.
+    ``calpath`` gave q_norm of +0.9, -8.4 and +12.5 fC and offsets of
+    -1.4, +13.5 and -19.3 ps at tt, ss_cold and ff_hot without mismatch.
+    ``fixed_charge.sp`` drives refbuf with a 0.5 ns pulse and did not show
+    it (0.41, 0.47 and 1.63 fC left after calibration); a scratch copy with
+    the sine gave 0.55, -7.64 and +11.80 fC. Each input now enters through
+    its own lvt inverter (8/0.35 n, 14/0.5 p) and a 4/2 inverter. With the
+    sweep centred (next note) ``calpath`` leaves q_norm - q_cal t_rst/t_w
+    of 0.25, 0.10 and 1.39 fC and offsets of -0.33, -0.30 and -2.58 ps at
+    tt, ss_cold and ff_hot without mismatch, and t_rst and t_w do not move
+    (scratch runs of the working tree on commit 254bd9f). The fixed-charge
+    deck still leaves 2.84 fC at ss_cold with its pulse reference, and
+    2.61 fC with the sine, where ``calpath`` leaves 0.1 to 0.6 fC; the two
+    benches differ in the sense switches, the dummy buffer and the held
+    voltage, and the difference is not explained yet.
+
+Mid-supply input threshold did not remove the slope
+    An inverter whose DC threshold sits within 3 mV of mid-supply at all
+    three corners (2/0.45 n, 2.2/0.45 lvt p) still delayed the slow refi
+    edge 24 to 30 ps more than the fast fb edge, because a weak stage
+    conducts through both devices during a slow ramp. The 8/14 lvt stage
+    gives -1.4, 0.0 and -3.0 ps between a refbuf and a logic_buf edge at
+    tt, ss_cold and ff_hot. A half-size stage (4/7, then 1/2) left 3.2 to
+    3.7 ps and gave -4.7 fC at tt (``calpath``).
+
+Calibration-path sweep missed zero delay
+    ``calpath`` timed refbuf and the fb driver without the PFD on their
+    pins. The new input stage adds about 80 fF to each pin, refi crossed
+    about 42 ps later against fb, and the offset steps landed at -83 and
+    -33 ps at tt. The charge is not linear over that span (548 against
+    657 uA per unit delay), so q_norm read -2.7 fC where a sweep centred on
+    zero gives +0.2 fC. The lead probe now carries a PFD on both pins.
+
+Stronger up-pair drivers moved the fixed charge
+    Tripling the up and upb drivers (24/27) to speed the up pair's heavy
+    gates changed what calibration leaves to -20.4 fC at ss_cold and
+    -3.1 fC at ff_hot (fixed-charge deck with the sine reference), so the
+    drivers were kept. The up pair's gate load is about four times the
+    down pair's.
+
+Mismatch still sets the offset at ff_hot
+    With the systematic part removed, ten mismatch samples at ff_hot gave
+    offsets from -16.3 to +8.8 ps, two of them beyond 10 ps, with a q_norm
+    sigma of 3.6 to 4.6 fC (``calpath`` with the centred sweep, seeds 1 and
+    2 with five samples each, scratch runs). Calibration trims only the
+    current difference, so an edge-time difference of the PFD's two paths
+    passes to the offset almost whole. The flip-flop and driver devices must
+    grow until that sigma is about 3 ps.
+
