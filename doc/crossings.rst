@@ -470,6 +470,10 @@ PFD down pulse wider than t_rst
    down pulses differ in width", traces such a difference to the unequal gate
    loads of the pump's switch lines.
 
+The PFD's input stage was changed after these runs (commit 63f0828), so
+its crossing figures above are those of the earlier PFD and must be taken
+again.
+
 Findings
 --------
 

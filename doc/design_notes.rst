@@ -299,6 +299,11 @@ Whole circuit over its CPU budget
     ff_hot transient and about a third of the calibration-path runs are
     above their shares of the budget (24 and 2 CPU-minutes), which the
     model and the planted faults still have to fit beside.
+    With the PFD's new input stages and the centred offset sweep (commit
+    63f0828, clean-clone CI) the transients took 21.2, 20.5 and 22.7
+    CPU-minutes, the calibration-path runs 2.2 to 3.4, and the whole CI
+    173.1 CPU-minutes in 37.9 minutes on 8 cores, which leaves about 7
+    CPU-minutes of the 180 for the model and the faults.
 
 Tuning runs read the VCO before its varactor bias settled
     From 0 V the varactor-gate regulator slews vgate for about 150 ns

@@ -15,17 +15,17 @@ Its main figure is the static phase offset after an on-chip calibration of the p
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 795e082 in a clean clone, with an empty HOME: `signoff run` ended SIGNOFF OPEN in 38.9 minutes on 8 cores, shared with other simulations, and the whole CI used 156.6 CPU-minutes. Every figure is from schematics with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the Python model is not built. Rows that are not met are listed in `signoff/pending`.
+The figures below come from one `.ci/run` of commit 63f0828 in a clean clone, with an empty HOME: `signoff run` ended SIGNOFF OPEN, the whole CI took 37.9 minutes on 8 cores and 173.1 CPU-minutes. Every figure is from schematics with estimated wire loads. No drawn layout is simulated yet, and the Python model is not built. Rows that are not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Static phase offset after calibration, 10 samples | at most 10 ps | 0.6 to 12.4 ps (2 above) | 3.5 to 19.1 ps (7 above) | 13.5 to 33.0 ps (all above) | transistors (schematic) |
-| Pump mismatch after calibration, 0.5 to 1.1 V, 10 samples | at most 3% | 0.25 to 0.96% | 0.14 to 0.86% | 0.40 to 1.00% | transistors (schematic) |
-| Pump mismatch before calibration, 10 samples | at most 12% | 0.23 to 6.59% | 0.56 to 7.11% | 0.51 to 6.05% | transistors (schematic) |
+| Static phase offset after calibration, 10 samples | at most 10 ps | 2.7 to 13.1 ps (3 above) | 0.3 to 13.8 ps (2 above) | 0.6 to 17.6 ps (2 above) | transistors (schematic) |
+| Pump mismatch after calibration, 0.5 to 1.1 V, 10 samples | at most 3% | 0.22 to 1.22% | 0.22 to 1.01% | 0.43 to 1.04% | transistors (schematic) |
+| Pump mismatch before calibration, 10 samples | at most 12% | 0.27 to 4.60% | 0.39 to 4.97% | 0.15 to 4.57% | transistors (schematic) |
 | Calibration length | at most 15 cycles | 15 | 15 | 15 | transistors (schematic) |
-| Lock within 50 ps after calibration | at most 1000 ns | 420.5 ns | 513.8 ns | 764.5 ns | transistors (schematic) |
-| VCO offset when the loop closes | at least 0.1% | 0.1176% | 0.1076% | 0.1232% | transistors (schematic) |
-| Supply current while locked | at most 8 mA | 5.49 mA | | | transistors (schematic) |
+| Lock within 50 ps after calibration | at most 1000 ns | 639.3 ns | 638.8 ns | 702.0 ns | transistors (schematic) |
+| VCO offset when the loop closes | at least 0.1% | 0.1127% | 0.1112% | 0.1231% | transistors (schematic) |
+| Supply current while locked | at most 8 mA | 5.51 mA | | | transistors (schematic) |
 | Pump bias start-up, 5 samples | at most 100 ns | 48.6 to 52.0 ns | 57.6 to 60.7 ns | 41.6 to 45.9 ns | schematic |
 | VCO lowest frequency | at most 1700 MHz | 1663.9 | 1631.9 | 1659.9 | schematic |
 | VCO highest frequency | at least 1900 MHz | 2009.6 | 2038.7 | 1929.7 | schematic |
@@ -41,9 +41,9 @@ The figures below come from one `.ci/run` of commit 795e082 in a clean clone, wi
 
 | Bench | Runs in `signoff run` | CPU per run | Source |
 |---|---|---|---|
-| `pll` | 3 | 21.9, 22.0 and 25.3 min for the whole-circuit transient at tt, ss_cold and ff_hot, plus about 1.5 min of tuning runs | the bench's `transient_cpu_min` in the CI run above |
-| `calpath` | 30 | 1.8 to 2.5 min | the bench's `cpu_min` in the CI run above |
-| `vco` | 3 | 2.6 to 2.7 min | the CI run's decks at each corner, run again alone under `time` |
+| `pll` | 3 | 21.2, 20.5 and 22.7 min for the whole-circuit transient at tt, ss_cold and ff_hot, plus about 1.5 min of tuning runs | the bench's `transient_cpu_min` in the CI run above |
+| `calpath` | 30 | 2.2 to 3.4 min | the bench's `cpu_min` in the CI run above |
+| `vco` | 3 | 2.6 to 2.7 min | the decks of the CI run of commit 795e082 at each corner, run again alone under `time` (the VCO and its decks have not changed since) |
 | `vco_startup` | 3 | 1.1 to 1.2 min | as for `vco` |
 | `regulator` | 3 | 16 to 20 s | as for `vco`, tt and ss_cold |
 | `buffer` | 9 | 8 to 10 s | as for `vco`, tt and ss_cold at 0.8 V |
