@@ -302,8 +302,12 @@ Whole circuit over its CPU budget
     With the PFD's new input stages and the centred offset sweep (commit
     63f0828, clean-clone CI) the transients took 21.2, 20.5 and 22.7
     CPU-minutes, the calibration-path runs 2.2 to 3.4, and the whole CI
-    173.1 CPU-minutes in 37.9 minutes on 8 cores, which leaves about 7
-    CPU-minutes of the 180 for the model and the faults.
+    173.1 CPU-minutes in 37.9 minutes on 8 cores. A second clean-clone CI
+    run, of commit 7b85550 with the same circuits and benches and the same
+    figures, took 193.6 CPU-minutes in 41.8 minutes, so the CPU time of the
+    same work moves by about 12% between runs on this machine, and the
+    whole run is at or over the 180 CPU-minutes before the model and the
+    faults are added.
 
 Tuning runs read the VCO before its varactor bias settled
     From 0 V the varactor-gate regulator slews vgate for about 150 ns
