@@ -59,11 +59,15 @@ mc: all
 # each block's shortest deck at the corner crossings, outside CI
 # The buffer deck takes its input level from --at, so it runs in a second call
 # into a subfolder. Both calls run even if the first one fails.
+CROSSING_DECKS = $(shell $(PYTHON) -c 'import tomllib; \
+  config = tomllib.load(open("signoff/crossings.toml", "rb")); \
+  print(" ".join(b["name"] for b in config["bench"] if b["name"] != "buffer"))')
+
 crossings: netlists
+	@test -n "$(CROSSING_DECKS)" || { echo "no decks read from signoff/crossings.toml"; exit 1; }
 	status=0; \
 	signoff sim -j $(JOBS) --out $(BUILD)/signoff/crossings signoff/crossings.toml \
-	  buffer_edges pfd_timing cp_current bias_startup sense_hold comparator lpf \
-	  vco_startup regulator bias_mirror divider_speed divider_restart vco_buf || status=1; \
+	  $(CROSSING_DECKS) || status=1; \
 	signoff sim -j $(JOBS) --out $(BUILD)/signoff/crossings/buffer --at vcm=0.5,0.8,1.1 \
 	  signoff/crossings.toml buffer || status=1; \
 	exit $$status
