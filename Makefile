@@ -16,7 +16,7 @@ COSIM := $(BUILD)/cosim/cal_ctrl_cosim.so
 RTL := rtl/cal_ctrl_cosim.v rtl/cal_ctrl.sv
 TRANSISTOR_BENCHES := vco vco_startup buffer regulator bias_startup calpath pll
 
-.PHONY: all netlists logic cosim typ corners mc crossings test check clean layout
+.PHONY: all netlists logic cosim typ corners mc crossings test check clean layout layout-pictures
 
 all: netlists cosim
 
@@ -72,14 +72,24 @@ crossings: netlists
 	  signoff/crossings.toml buffer || status=1; \
 	exit $$status
 
-# draw the trim DAC with Magic's own device generators
-layout:
+# draw each block with Magic's own device generators, one script a block
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(addprefix layout-,$(LAYOUTS))
+
+layout-%: layout/%.tcl
 	@mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/trim_dac.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
-	  layout/trim_dac.tcl < /dev/null > $(BUILD)/layout/trim_dac.log 2>&1
-	@test -s $(BUILD)/layout/trim_dac.gds || { tail -20 $(BUILD)/layout/trim_dac.log; echo "magic wrote no trim_dac.gds"; exit 1; }
-	@grep -E '^(trim_dac is|Total DRC)' $(BUILD)/layout/trim_dac.log
+	rm -f $(BUILD)/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	@test -s $(BUILD)/layout/$*.gds || { tail -20 $(BUILD)/layout/$*.log; echo "magic wrote no $*.gds"; exit 1; }
+	@grep -E '^($* is|Total DRC)' $(BUILD)/layout/$*.log
+
+# render each drawn block for the datasheet
+layout-pictures: layout
+	for cell in $(LAYOUTS); do \
+	  $${PYTHON_EXE:-python3} layout/png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests

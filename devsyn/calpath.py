@@ -11,15 +11,18 @@ from devsyn import logic, sim
 PERIOD = sim.PERIOD
 FB_WIDTH = 3e-9
 FB_EDGE = 0.1e-9
-# The offset needs the tight truncation error that XSPICE devices impose
-# (trtol 1); xtrtol 7 moved it by 1 to 4 ps. It also needs reltol 1e-4,
-# which the run sets only while the offset cycles run: at 1e-3 one tt sample
-# read -6.4 ps where 2e-5 gave -12.6 ps, and the rest of the run costs half
-# as much at 1e-3. The trapezoidal rule is nearer the tight result than Gear
-# at the same tolerance.
+# Calibration and the offset need the tight truncation error that XSPICE
+# devices impose (trtol 1): xtrtol 7 moved the offset by 1 to 4 ps and ended
+# the search one code higher at tt. The pump-current windows after the offset
+# tolerate xtrtol 7, which saves about a sixth of the run. The offset also
+# needs reltol 1e-4, which the run sets only while the offset cycles run: at
+# 1e-3 one tt sample read -6.4 ps where 2e-5 gave -12.6 ps, and the rest of
+# the run costs half as much at 1e-3. The trapezoidal rule is nearer the
+# tight result than Gear at the same tolerance.
 METHOD = "trap"
 MAX_STEP = "293p"
 XTRTOL = 1
+CURRENT_XTRTOL = 7
 RELTOL = 1e-3
 PRECISE_RELTOL = 1e-4
 SENSE_FARAD = 1.5e-12
@@ -125,7 +128,7 @@ cw_fb fb 0 20f
 .control
 save {' '.join(saves)}
 
-* tighten the tolerance for the offset cycles only
+* tighten the tolerance for the offset cycles, loosen it for the currents
 stop when time > {plan.precise[0]:.6e}
 run
 delete all
@@ -133,7 +136,7 @@ option reltol={PRECISE_RELTOL}
 stop when time > {plan.precise[1]:.6e}
 resume
 delete all
-option reltol={RELTOL}
+option reltol={RELTOL} trtol={CURRENT_XTRTOL} xtrtol={CURRENT_XTRTOL}
 resume
 
 set wr_singlescale

@@ -492,3 +492,18 @@ Mismatch still sets the offset at ff_hot
     passes to the offset almost whole. The flip-flop and driver devices must
     grow until that sigma is about 3 ps.
 
+Calibration-path run over its CPU share
+    A ``calpath`` run took 1.48 CPU minutes at tt on an idle core and 2.2 to
+    3.4 minutes with every core busy, against 2 minutes a run in the CPU
+    budget. Its lock search is about a quarter of that and its transient the
+    rest. The pump-current windows after the offset now run at xtrtol 7,
+    which cut the transient by about 18% (72 to 59 s at tt side by side) and
+    left trim code, offset and q_norm unchanged at tt, ss_cold and ff_hot.
+    after_pct moved by up to 0.10% and before_pct by up to 0.06%. The same
+    looser truncation error during calibration ended the search one code
+    higher at tt (16.5 against 15.5, where reltol 1e-4 throughout gives
+    15.5), so calibration and the offset keep trtol 1. Shorter VCO runs in
+    the lock search (28 or 30 ns against 38 ns) moved the lock voltage by 14
+    to 19 mV at tt because the tank had not settled, so they were not taken
+    (scratch runs without mismatch on the working tree of dd3c5fe).
+
