@@ -18,7 +18,7 @@ TRANSISTOR_BENCHES := vco vco_startup buffer regulator bias_startup calpath pll
 
 .PHONY: all netlists logic cosim typ corners mc crossings test check clean layout layout-pictures
 
-all: netlists cosim
+all: netlists cosim layout
 
 # netlist each leaf cell as a subcircuit
 netlists: $(NETLISTS)
@@ -94,9 +94,15 @@ layout-pictures: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the tests, then the whole sign-off
+# the tests, then the whole sign-off and each drawn block's own
+BLOCK_CONFIGS := $(wildcard $(patsubst %,signoff/%.toml,$(LAYOUTS)))
+
 check: all test
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(CONFIG) $(BLOCK_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -492,6 +492,30 @@ Mismatch still sets the offset at ff_hot
     passes to the offset almost whole. The flip-flop and driver devices must
     grow until that sigma is about 3 ps.
 
+Trim DAC weights held only at tt
+    The widths that made the single-device DAC binary at tt (24.52 to
+    1.056 um) do not hold at the other corners. The DAC alone at the pump's
+    bias (``trim_dac_steps.sp``) gave a worst step error of 0.04 LSB at tt
+    but 0.50 LSB at ss_cold and 0.44 LSB at ff_hot, and a half bit of 0.50,
+    0.42 and 0.57 LSB. Every bit is now a count of one unit device, and the
+    step error is 0.003 LSB or less at every corner without mismatch.
+
+Short DAC units missed half an LSB under mismatch
+    With 1.9/0.5 um units the DAC was binary, but 20 mismatch samples at tt
+    gave a worst step error of 0.09 to 0.84 LSB, six of them above half an
+    LSB, and its LSB was 0.77, 0.67 and 0.86% of Icp at tt, ss_cold and
+    ff_hot (``trim_dac_steps.sp``, ``cp_current.sp``). At the same current
+    a 2.62/1.5 um unit gives 0.02 to 0.29 LSB over 20 samples at each
+    corner on the extracted layout, and an LSB of 0.77, 0.77 and 0.78%.
+    The larger gate area on nbias slows the pump's start-up by 1.5 to 13 ns
+    (``bias_startup`` without mismatch).
+
+A unit of twice the length is not half a unit
+    At the pump's bias a 1.9/1.0 um device carries 0.87, 0.99 and 0.81 of a
+    1.9/0.5 um unit at tt, ss_cold and ff_hot. Two units in series carry
+    0.48, 0.49 and 0.47, so the half bit is two units in series: 0.465,
+    0.473 and 0.461 LSB on the extracted layout.
+
 Calibration-path run over its CPU share
     A ``calpath`` run took 1.48 CPU minutes at tt on an idle core and 2.2 to
     3.4 minutes with every core busy, against 2 minutes a run in the CPU
@@ -506,4 +530,29 @@ Calibration-path run over its CPU share
     the lock search (28 or 30 ns against 38 ns) moved the lock voltage by 14
     to 19 mV at tt because the tank had not settled, so they were not taken
     (scratch runs without mismatch on the working tree of dd3c5fe).
+
+Start-up deck read the pump's devices by name
+    ``bias_startup.sp`` timed six branch currents read as device currents
+    inside the pump. An extracted pump has renumbered devices, so the deck
+    now reads four currents at the pump's pins: the bias input, the supply
+    pin, the ground pin and the trim DAC's drain. With the trapezoidal rule
+    these pin currents rang after the supply breakpoint at the 400 ns check
+    and read 400 ns at ss_cold, so the deck integrates with Gear. On the
+    schematic the pin deck gives 56.7 and 58.8 ns at tt and ss_cold, against
+    50.7 and 58.7 ns from the device currents. With the pump's extracted
+    netlist it gives 71.8, 82.3 and 63.0 ns at tt, ss_cold and ff_hot
+    (scratch runs without mismatch on the working tree of 0d34196). A slow
+    branch of a few microamperes moves the pin totals by less than 2%, so a
+    partial start-up of such a branch alone would pass this deck.
+
+Extracted pump moved the fixed charge
+    With the pump's extracted netlist in place of its schematic (PFD, DAC
+    and the rest from schematics), ``calpath`` at tt without mismatch gave
+    an offset of +7.63 ps against -0.32 ps, q_norm of -5.07 fC against
+    +0.21 fC and t_rst of 180.9 ps against 200.9 ps (scratch run on the
+    working tree of 0d34196). The wiring on the steering gates slows the
+    edges that the PFD's drivers deliver, and the up and down pairs are
+    loaded differently. The PFD's drivers and complement gates must be
+    balanced again against the extracted pump before the offset row can be
+    judged on extracted netlists.
 

@@ -9,75 +9,64 @@ foreach old [glob -nocomplain trim_dac*.mag trim_dac.gds] {
 }
 snap internal
 
-# Geometry in um. Every device has the top of its diffusion at y = 0, so the
-# gate contacts of one row line up on one metal1 bar.
-set slot 2.6
-set switch_x0 33.4
+# Geometry in um. The upper row has the top of its diffusion at y = 0 and its
+# gates on a metal1 bar above; the lower row is its mirror image below the
+# track channel, with its gate bar at the bottom.
+set slot 2.4
 set switch_pitch 1.2
-set row_bottom -4.0
+set row_bottom -3.3
 set track_pitch 0.7
-set tracks {vss b4 b3 b2 b1 b0 bh dacin}
+set tracks {vss b4 b3 b2 b1 b0 bh bhm dacin}
 set top_edge 2.0
+set nbias_x -1.6
 
 proc um {value} {
     return [format %.3fum $value]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-# Draw one kit transistor in its own cell and remember its gate box.
-# Contact and gate offsets follow the generator's finger pitch, which is
-# stretched to 0.185 um of gate for multi-finger devices shorter than that.
-proc device {name w l nf gate} {
+# Draw one kit transistor in its own cell and remember its geometry
+proc device {name w l gate} {
     global cells
     load $name
     set contacts [expr {$gate eq "top"}]
     set parameters [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-        [list w $w l $l nf $nf guard 0 topc $contacts botc [expr {1 - $contacts}]]]
+        [list w $w l $l nf 1 guard 0 topc $contacts botc [expr {1 - $contacts}]]]
     sky130::sky130_fd_pr__nfet_01v8_draw $parameters
     box values -100000 -100000 100000 100000
     select area nfet
     lassign [select bbox] x1 y1 x2 y2
     select clear
-    set effective [expr {$nf > 1 && $l < 0.185 ? 0.185 : $l}]
-    dict set cells $name [dict create w $w l $l nf $nf \
-        pitch [expr {$effective + 0.29}] \
+    dict set cells $name [dict create w $w pitch [expr {$l + 0.29}] \
         cx [magic::i2u [expr {($x1 + $x2) / 2}]] top [magic::i2u $y2]]
     save $name
 }
 
-# Place a device cell with the centre of its diffusion top at (x, 0).
-proc place {instance name x} {
+# Place a device cell with the centre of its diffusion top at (x, y)
+proc place {instance name x y} {
     global cells
     set cx [dict get $cells $name cx]
     set top [dict get $cells $name top]
     box 0 0 0 0
-    getcell $name child 0 0 parent [um [expr {$x - $cx}]] [um [expr {-$top}]]
+    getcell $name child 0 0 parent [um [expr {$x - $cx}]] [um [expr {$y - $top}]]
     identify $instance
     select clear
 }
 
+# Source is contact 0 on the left, drain contact 1 on the right
 proc contact_x {name x index} {
     global cells
-    set pitch [dict get $cells $name pitch]
-    set nf [dict get $cells $name nf]
-    return [expr {$x + ($index - $nf / 2.0) * $pitch}]
-}
-
-proc gate_x {name x index} {
-    global cells
-    set pitch [dict get $cells $name pitch]
-    set nf [dict get $cells $name nf]
-    return [expr {$x + ($index - ($nf - 1) / 2.0) * $pitch}]
+    return [expr {$x + ($index - 0.5) * [dict get $cells $name pitch]}]
 }
 
 proc track_y {net} {
     global tracks track_pitch row_bottom
-    set first [expr {$row_bottom - $track_pitch}]
-    return [expr {$first - [lsearch $tracks $net] * $track_pitch}]
+    return [expr {$row_bottom - (1 + [lsearch $tracks $net]) * $track_pitch}]
 }
 
 proc via1 {x y} {
@@ -86,15 +75,21 @@ proc via1 {x y} {
     sky130::via1_draw
 }
 
-# Run a metal1 strip from a source or drain contact down to its net's track.
-proc drop {name x index net} {
+# Run a metal1 strip from a source or drain contact to its net's track
+proc drop {name x y index net} {
     global cells reach
     set cx [contact_x $name $x $index]
-    set y [track_y $net]
+    set track [track_y $net]
     set w [dict get $cells $name w]
-    rect m1 [expr {$cx - 0.115}] [expr {-$w / 2.0}] [expr {$cx + 0.115}] $y
-    via1 $cx $y
+    rect m1 [expr {$cx - 0.115}] [expr {$y - $w / 2.0}] [expr {$cx + 0.115}] $track
+    via1 $cx $track
     lappend reach($net) $cx
+}
+
+# Tie a dummy's gate contact to its source and drain
+proc tie {name x y} {
+    rect m1 [expr {[contact_x $name $x 0] - 0.115}] [expr {$y - 0.115}] \
+        [expr {[contact_x $name $x 1] + 0.115}] [expr {$y + 0.115}]
 }
 
 proc pin {name layer index use x1 y1 x2 y2} {
@@ -108,89 +103,111 @@ proc pin {name layer index use x1 y1 x2 y2} {
 # Draw the device cells
 puts "drawing device cells"
 set cells [dict create]
-device trim_dac_unit16 3.06 0.5 2 top
-device trim_dac_unit8 3.10 0.5 2 top
-device trim_dac_unit4 3.14 0.5 1 top
-device trim_dac_unit2 3.49 0.5 1 top
-device trim_dac_unit1 1.90 0.5 1 top
-device trim_dac_unit_half 1.06 0.5 1 top
-device trim_dac_dummy 3.06 0.5 2 bottom
-device trim_dac_switch4 4.0 0.15 1 top
-device trim_dac_switch2 2.0 0.15 1 top
-device trim_dac_switch1 1.0 0.15 1 top
-device trim_dac_switch_half 0.5 0.15 1 top
+device trim_dac_unit_up 2.62 1.5 top
+device trim_dac_unit_down 2.62 1.5 bottom
+device trim_dac_switch2 2.0 0.15 top
+device trim_dac_switch1 1.0 0.15 top
+device trim_dac_switch_half 0.5 0.15 top
 
 load trim_dac
+set unit_w [dict get $cells trim_dac_unit_up w]
+set lower_top [expr {[track_y dacin] - 0.8}]
 
-# Place the current sources
-# MU4, MU3 and MU2 are split into mirror-image pieces, MU1 sits at the
-# centre and MU0 and MUH flank it, one slot either side.
-puts "placing the unit row"
-set row {
-    DL trim_dac_dummy     vss
-    MU4 trim_dac_unit16   b4
-    MU3 trim_dac_unit8    b3
-    MU4 trim_dac_unit16   b4
-    MU2 trim_dac_unit4    b2
-    MU0 trim_dac_unit1    b0
-    MU1 trim_dac_unit2    b1
-    MUH trim_dac_unit_half bh
-    MU2 trim_dac_unit4    b2
-    MU4 trim_dac_unit16   b4
-    MU3 trim_dac_unit8    b3
-    MU4 trim_dac_unit16   b4
-    DR trim_dac_dummy     vss
+# Lay out the two rows
+# Each row is mirrored about the same centre line, so every bit has its
+# centroid on it. The upper row holds bit 0 in the centre, the lower row the
+# two series units of the half bit either side of the centre.
+puts "placing the unit rows"
+set upper_side {b1 b4 b3 b4 b2 b4 b3 b4}
+set lower_side {bh b4 b3 b4 b2 b4 b3 b4}
+set upper [list vss vss]
+foreach net [lreverse $upper_side] {
+    lappend upper vss $net
 }
+lappend upper vss b0
+foreach net $upper_side {
+    lappend upper vss $net
+}
+lappend upper vss vss
+set lower [list vss vss]
+foreach net [lreverse $lower_side] {
+    lappend lower {*}[expr {$net eq "bh" ? {bhm bh} : [list vss $net]}]
+}
+foreach net $lower_side {
+    lappend lower {*}[expr {$net eq "bh" ? {vss bhm} : [list vss $net]}]
+}
+lappend lower vss vss
+
+# Place the upper row, dummies at both ends
+set count [expr {[llength $upper] / 2}]
 set index 0
-set gates {}
-foreach {device name net} $row {
+foreach {source drain} $upper {
     set x [expr {$index * $slot}]
-    place ${device}_$index $name $x
-    set nf [dict get $cells $name nf]
-    for {set contact 0} {$contact <= $nf} {incr contact} {
-        drop $name $x $contact [expr {$contact % 2 ? $net : "vss"}]
+    if {$index == 0 || $index == $count - 1} {
+        place upper_$index trim_dac_unit_down $x 0
+        tie trim_dac_unit_down $x [expr {-$unit_w - 0.275}]
+        drop trim_dac_unit_down $x 0 0 vss
+        drop trim_dac_unit_down $x 0 1 vss
+    } else {
+        place upper_$index trim_dac_unit_up $x 0
+        drop trim_dac_unit_up $x 0 0 $source
+        drop trim_dac_unit_up $x 0 1 $drain
+        lappend upper_gates $x
     }
-    if {$net ne "vss"} {
-        for {set finger 0} {$finger < $nf} {incr finger} {
-            lappend gates [gate_x $name $x $finger]
-        }
+    incr index
+}
+set upper_end [expr {($count - 1) * $slot}]
+
+# Place the lower row, offset by half a slot so that its strips pass
+# between those of the upper row
+set count [expr {[llength $lower] / 2}]
+set index 0
+foreach {source drain} $lower {
+    set x [expr {($index + 0.5) * $slot}]
+    if {$index == 0 || $index == $count - 1} {
+        place lower_$index trim_dac_unit_up $x $lower_top
+        tie trim_dac_unit_up $x [expr {$lower_top + 0.275}]
+        drop trim_dac_unit_up $x $lower_top 0 vss
+        drop trim_dac_unit_up $x $lower_top 1 vss
+    } else {
+        place lower_$index trim_dac_unit_down $x $lower_top
+        drop trim_dac_unit_down $x $lower_top 0 $source
+        drop trim_dac_unit_down $x $lower_top 1 $drain
+        lappend lower_gates $x
     }
     incr index
 }
 
-# Short the dummies
-# Their gate contacts are at the bottom, so one metal1 bar ties gate, source
-# and drain to vss.
-foreach x [list 0 [expr {($index - 1) * $slot}]] {
-    set y [expr {-[dict get $cells trim_dac_dummy w] - 0.275}]
-    rect m1 [expr {[contact_x trim_dac_dummy $x 0] - 0.115}] [expr {$y - 0.115}] \
-        [expr {[contact_x trim_dac_dummy $x 2] + 0.115}] [expr {$y + 0.115}]
-}
-set row_end [expr {($index - 1) * $slot}]
-
-# Join the unit gates on the nbias bar
-set nbias_x -1.2
-rect m1 [expr {$nbias_x - 0.115}] 0.16 [expr {[lindex $gates end] + 0.23}] 0.39
-rect m1 [expr {$nbias_x - 0.115}] 0.16 [expr {$nbias_x + 0.115}] $top_edge
+# Join the unit gates on the nbias bars
+set lower_bar [expr {$lower_top - $unit_w - 0.275}]
+rect m1 [expr {$nbias_x - 0.115}] 0.16 [expr {[lindex $upper_gates end] + 0.23}] 0.39
+rect m1 [expr {$nbias_x - 0.115}] [expr {$lower_bar - 0.115}] \
+    [expr {[lindex $lower_gates end] + 0.23}] [expr {$lower_bar + 0.115}]
+rect m1 [expr {$nbias_x - 0.115}] [expr {$lower_bar - 0.115}] [expr {$nbias_x + 0.115}] $top_edge
 
 # Place the switches
-# MW4 is two W = 4 devices in parallel, to keep the row as short as MW3.
+# Wide switches are split into 2 um pieces in parallel, so that no device
+# reaches into the track channel.
 puts "placing the switches"
 set switches {
-    MW4A trim_dac_switch4     b4 trim4
-    MW4B trim_dac_switch4     b4 trim4
-    MW3  trim_dac_switch4     b3 trim3
+    MW4A trim_dac_switch2     b4 trim4
+    MW4B trim_dac_switch2     b4 trim4
+    MW4C trim_dac_switch2     b4 trim4
+    MW4D trim_dac_switch2     b4 trim4
+    MW3A trim_dac_switch2     b3 trim3
+    MW3B trim_dac_switch2     b3 trim3
     MW2  trim_dac_switch2     b2 trim2
     MW1  trim_dac_switch1     b1 trim1
     MW0  trim_dac_switch_half b0 trim0
     MWH  trim_dac_switch_half bh trim_half
 }
+set switch_x0 [expr {$upper_end + 1.8}]
 set index 0
 foreach {device name net gate} $switches {
     set x [expr {$switch_x0 + $index * $switch_pitch}]
-    place $device $name $x
-    drop $name $x 0 dacin
-    drop $name $x 1 $net
+    place $device $name $x 0
+    drop $name $x 0 0 dacin
+    drop $name $x 0 1 $net
     lappend gate_at($gate) $x
     incr index
 }
@@ -208,10 +225,10 @@ foreach gate {trim4 trim3 trim2 trim1 trim0 trim_half} {
 
 # Draw the substrate ring
 puts "drawing the tap ring and tracks"
-set ring_left -2.0
+set ring_left -2.4
 set ring_right [expr {$switch_end + 1.4}]
 set ring_top 1.3
-set ring_bottom [expr {[track_y dacin] - 0.9}]
+set ring_bottom [expr {$lower_bar - 0.7}]
 box [um [expr {($ring_left + $ring_right) / 2}]] [um [expr {($ring_top + $ring_bottom) / 2}]] \
     [um [expr {($ring_left + $ring_right) / 2}]] [um [expr {($ring_top + $ring_bottom) / 2}]]
 sky130::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] \
