@@ -556,3 +556,16 @@ Extracted pump moved the fixed charge
     balanced again against the extracted pump before the offset row can be
     judged on extracted netlists.
 
+Extracted pump had a device for every cascode finger
+    Magic extracts every finger as its own transistor. With MPC drawn as
+    thirty 10 um fingers and MNC as sixteen, the pump's extracted netlist
+    held 112 transistors against 43 in the schematic. MPC is now eight
+    fingers of 37.5 um and MNC eight fingers of 20 um, each as wide as its
+    reference MNDC, and the netlist holds 82 transistors. cp_net_change moved
+    by less than 0.002 points at any corner. The steering switches keep their
+    10 um and 6 um fingers, because a wider finger contacted at one end adds
+    poly delay to the switch edges that an extraction without resistance does
+    not show. In ``calpath`` at tt without mismatch, run side by side with the
+    schematic on a loaded machine, the extracted pump still took 10 to 22%
+    more CPU time.
+

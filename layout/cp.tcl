@@ -115,22 +115,25 @@ proc tap {kind x y1 y2} {
 }
 
 # Draw the device cells (w is the width of one finger)
+# Draw the cascodes with few wide fingers, because every finger is a device in
+# the extracted netlist. Keep the steering switches narrow, because a wide
+# finger's poly delays the switch edges and extraction adds no gate resistance.
 puts "drawing device cells"
 set cells [dict create]
 device cp_up_source   pfet_01v8     66.2  0.5  1
 device cp_up_ref      pfet_01v8     43.7  0.5  1
 device cp_up_diode    pfet_01v8     6     0.5  1
 device cp_start_pull  pfet_01v8     0.42  4    1
-device cp_up_cascode  pfet_01v8_lvt 10    0.35 15
-device cp_up_end      pfet_01v8_lvt 10    0.35 1
+device cp_up_cascode  pfet_01v8_lvt 37.5  0.35 4
+device cp_up_end      pfet_01v8_lvt 37.5  0.35 1
 device cp_ref_cascode pfet_01v8_lvt 32.76 0.35 1
 device cp_dio_cascode pfet_01v8_lvt 5     0.35 1
 device cp_up_switch   pfet_01v8_lvt 10    0.35 6
 device cp_vbpc_diode  pfet_01v8_lvt 6     1    1
 device cp_amp_load    pfet_01v8_lvt 8     0.5  1
 device cp_dn_source   nfet_01v8     21.26 0.5  1
-device cp_dn_cascode  nfet_01v8     10    0.3  8
-device cp_dn_end      nfet_01v8     10    0.3  1
+device cp_dn_cascode  nfet_01v8     20    0.3  4
+device cp_dn_end      nfet_01v8     20    0.3  1
 device cp_dn_ref_casc nfet_01v8     20    0.3  1
 device cp_dn_switch   nfet_01v8_lvt 6     0.15 1
 device cp_weak_diode  nfet_01v8     1     2    1
