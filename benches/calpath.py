@@ -36,28 +36,41 @@ BASELINE_BEFORE = (-6e-9, -1e-9)
 BASELINE_AFTER = (PULSE + 3e-9, PULSE + 8e-9)
 VOLTAGE_STEP = PULSE + 10e-9
 
+# input probe
+PROBE_FB_EDGE = 20e-9
+PROBE_STOP = 26e-9
 
-def delay_probe(vdd):
-    """Elements and control lines that time refbuf and the fb driver in the lock search run."""
-    elements = f"""{sim.reference_source(vdd)}
-xrefbuf ref refi vdd 0 refbuf
-cw_refi refi 0 30f
-vfbsrc fbsrc 0 pwl(0 0 20n 0 {20e-9 + calpath.FB_EDGE} {vdd})
-xfbdrv fbsrc fb vdd 0 logic_buf
-cw_fb fb 0 25f
 
-* The PFD's input stages load both pins, held cleared here, so that the
-* measured lead centres the offset sweep on zero delay.
-xpfdload refi fb 0 0 vdd load_up load_upb load_dn load_dnb vdd 0 pfd
-"""
-    control = f"""    meas tran refi_at when v(refi)={vdd / 2} rise=1
-    meas tran fb_at when v(fb)={vdd / 2} rise=1
-    let refbuf_delay = refi_at - {sim.REF_DELAY}
-    let fb_delay = fb_at - 20n
-    echo "refbuf_delay = $&refbuf_delay"
-    echo "fb_delay = $&fb_delay"
-"""
-    return elements, control
+def input_lead(corner, vlock):
+    """How much later refi crosses mid-supply than fb, each after its own source edge.
+
+    The lead is timed in a short run of the calibration-path deck itself,
+    because a deck with its elements in another order gives refbuf another
+    mismatch draw, and on the 32 MHz sine refbuf's delay spreads with a
+    sigma of about 74 ps. An offset sweep that misses zero delay by that much
+    extrapolates the charge far outside its linear range.
+    """
+    probe = calpath.Plan(
+        hold=[(0.0, vlock), (PROBE_STOP + 1e-9, vlock)],
+        feedback_edges=[PROBE_FB_EDGE],
+        rst_n=[(0.0, 0)],
+        cal_req=[(0.0, 0)],
+        stop=PROBE_STOP,
+        precise=(5e-9, 6e-9),
+    )
+    sim.run(calpath.deck(corner, probe, "probe.txt"), corner.folder, "probe")
+    table = read_table(corner.folder / "probe.txt")
+    sim.check_span(table, probe.stop, "input probe")
+    half = corner.vdd / 2
+    refi_at = crossings(table.time, table["v(refi)"], half, rising=True)
+    fb_at = crossings(table.time, table["v(fb)"], half, rising=True)
+    if len(refi_at) < 1 or len(fb_at) < 1:
+        raise sim.SimulationError("the input probe saw no refi or fb edge")
+    refbuf_delay = refi_at[0] - sim.REF_DELAY
+    fb_delay = fb_at[0] - PROBE_FB_EDGE
+    print(f"refbuf_delay_ps = {refbuf_delay * 1e12:.1f}")
+    print(f"fb_delay_ps = {fb_delay * 1e12:.1f}")
+    return refbuf_delay - fb_delay
 
 
 def plan(vlock, lead):
@@ -150,10 +163,9 @@ def main():
     corner = sim.Corner.from_environment()
     print(f"calpath at {corner.name}, seed {corner.seed or 'none'}", flush=True)
 
-    # lock voltage and input delays at this corner, in one run
-    elements, control = delay_probe(corner.vdd)
-    lock, log = tuning.find_lock(corner, TARGET_HZ, "lock", elements, control)
-    lead = sim.figure(log, "refbuf_delay") - sim.figure(log, "fb_delay")
+    # lock voltage, then the input delays in the deck that calibrates
+    lock, _ = tuning.find_lock(corner, TARGET_HZ, "lock")
+    lead = input_lead(corner, lock.volts)
 
     bench, offset_cycles, windows = plan(lock.volts, lead)
     sim.run(calpath.deck(corner, bench, "calpath.txt"), corner.folder, "calpath")

@@ -569,3 +569,92 @@ Extracted pump had a device for every cascode finger
     schematic on a loaded machine, the extracted pump still took 10 to 22%
     more CPU time.
 
+PFD mismatch sat in the flip-flop's second stage and first driver
+    ``pfd_sensitivity.sp`` raises each PFD threshold by 10 mV in turn and
+    weights the change of q_norm - q_cal t_rst/t_w by the device's own
+    threshold sigma, which the continuous models give as delvto alone. Summed
+    in quadrature that was 1.85 fC (3.1 ps) at tt and 3.80 fC (6.3 ps) at
+    ss_cold. At ss_cold the ku pull-ups MSBUP1 and MSBDP1 (30% of the
+    variance) and the H inverters (32%) led, because a standard-threshold
+    PFET has little overdrive at 1.62 V and -40 C; the x1 reset pull-downs
+    MYUN1 and MYDN1 gave 11%, the X stage 9% and the input stages 6%.
+    ``calpath`` with mismatch left on in the PFD alone gave -6.2 to +3.8 ps
+    at tt. The ku pull-up, the X and Y stages and H are now 2.5 to 4 times
+    wider at the same length, cell 1 is three times stronger on a
+    resistor of the same RC, and the detect gate is stronger, which keeps
+    t_rst at 184, 221 and 161 ps (``pfd_timing.sp``).
+
+Wider C inverters moved the fixed charge
+    Doubling the C inverters and their transmission gates along with H left
+    q_norm - q_cal t_rst/t_w at -3.1 and +3.7 fC at ss_cold and ff_hot
+    without mismatch (``calpath``), against +0.10 and +1.39 fC before. C, T
+    and F keep their sizes and only H grows, which gives -0.27, -0.70 and
+    +1.18 fC.
+
+Offset sweep centred with another mismatch draw
+    ``calpath`` takes the refi-to-fb lead from the lock run, whose elements
+    come in another order, so with mismatch its refbuf gets another
+    threshold draw. On the 32 MHz sine the refbuf delay spreads with a sigma
+    of about 74 ps, so the offset cycles of tt sample 1 ran with fb 358 and
+    308 ps early instead of 25 ps either side of zero, and the offset came
+    from an extrapolation over 330 ps. The samples whose sweep missed zero
+    by 200 to 480 ps gave the offsets of 12 to 26 ps, and t_rst read the up
+    pulse when fb led and the down pulse, about 50 ps longer, when fb
+    lagged, which made the 202 to 277 ps spread at ss_cold. The lead must
+    be timed in the calibration-path deck itself.
+
+rrbuf offset above its budget
+    rrbuf offset has a sigma of 3.87 mV at tt over 10 samples, against 5 mV
+    at 3 sigma. A 10 mV dummy offset moves q_norm by 2.65 fC in the
+    sensitivity deck, so the buffer adds about 1.0 fC (1.7 ps) of offset
+    sigma, against 1.7 ps at 3 sigma in the budget.
+
+Control-language index trap
+    In an ngspice control block ``@m.$dev[delvto]`` reads the bracket as an
+    index into the variable dev, prints "extra wildcard values ignored" and
+    then crashes ngspice. The sensitivity deck keeps the bracket in a
+    variable of its own (``@m.$dev$par``).
+    The offset sweep of ``calpath`` is now centred with a 26 ns run of its
+    own deck before calibration. Without mismatch it gives +1.27 ps at tt
+    (scratch run of this tree).
+
+PFD wiring roughly doubles the reset width
+    The drawn PFD gives t_rst of 341.8, 429.9 and 288.1 ps at tt, ss_cold
+    and ff_hot, against 184.3, 221.3 and 160.7 ps on the schematic
+    (``pfd_layout_timing.sp``, no mismatch), and t_w of 6.20, 7.48 and
+    5.46 ns. Every node of the reset loop carries 7 to 29 fF of wiring (x1
+    28.5, detb 19.1, xu 18.9, qu 13.5 fF) against gate loads of about 5 to
+    20 fF. With the wiring capacitors removed from the extracted netlist the
+    same deck gives 200.3 ps and 4.27 ns at tt, so the devices match the
+    schematic. The layout must be made compact, and the loop sized with its
+    wire loads, before the drawn PFD can meet 150 to 250 ps.
+
+Delay cells routed through track channels
+    In the first PFD layout the delay cells were joined through metal2
+    tracks and metal3 columns, which put 17 to 23 fF on each chain node and
+    made t_w 10.9 ns against 4.10 ns. Each cell is now one column, an
+    inverter standing on its resistor, which leaves 3 to 7.5 fF on a chain
+    node and gives t_w of 6.30 ns at tt.
+
+Extracted 0.35 um resistors use another model
+    Magic extracts the delay cells' 0.35 um poly resistors as
+    ``sky130_fd_pr__res_high_po_0p35``, about 5.04 kOhm for L = 4 um at tt
+    from the model cards, against 4.55 kOhm for the schematic's
+    ``res_high_po``. The keeper's ten 5 um pieces come to about 61.5 kOhm
+    against 46.4 kOhm. The schematic should use the 0p35 device so that
+    both views agree.
+
+Short multi-finger gates got contacts at both ends
+    For fingers shorter than 0.185 um the kit's generator puts every other
+    gate contact at the bottom, even with botc = 0, so the pump's gate bar
+    landed across the middle of the 0.15 um down switches (Magic met1.2 and
+    met1.6). MNO and MNY are drawn as four single-finger cells each, which
+    LVS merges back to W = 24 um.
+
+Tall pump sources broke the latch-up rules
+    With only a ring around each row, the 66 um up sources and the short
+    devices between track bundles lay more than 15 um from a tap (LU.2 and
+    LU.3, 90 places). Tap strips inside the rows, placed symmetrically,
+    fixed it. A strip with the transistor contact's 0.06 um surround failed
+    licon.7, so its ends have 0.12 um.
+

@@ -1,0 +1,131 @@
+PFD timing on its drawn layout
+
+.param per=31.25n
+.param start=5n
+.param fbshift=0
+.param fbw=3n
+
+* supplies, pfd supply kept apart from the rest
+Vdd vdd 0 {vdd}
+Vddp vddp 0 {vdd}
+
+* reference through the two inverters of refbuf, feedback through those of
+* logic_buf, drawn here from kit devices so that the PFD is the only cell
+Vref refs 0 PULSE(0 {vdd} {start} 0.5n 0.5n {per/2-0.5n} {per})
+Rref refs ref 50
+XMRP1 refn ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0
+XMRN1 refn ref 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+XMRP2 refi refn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0
+XMRN2 refi refn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0
+XMFP1 fbn fbs vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0
+XMFN1 fbn fbs 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0
+XMFP2 fb fbn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0
+XMFN2 fb fbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0
+cw_refi refi 0 25f
+cw_fb fb 0 20f
+
+* feedback pulses in normal cycles only, the divider is held during calibration
+Vfb fbs 0 PWL(0 0
++ {start+0.2n+fbshift} 0 {start+0.3n+fbshift} {vdd} {start+0.2n+fbshift+fbw} {vdd} {start+0.3n+fbshift+fbw} 0
++ {start+0.2n+fbshift+per} 0 {start+0.3n+fbshift+per} {vdd} {start+0.2n+fbshift+per+fbw} {vdd} {start+0.3n+fbshift+per+fbw} 0
++ {start+0.2n+fbshift+2*per} 0 {start+0.3n+fbshift+2*per} {vdd} {start+0.2n+fbshift+2*per+fbw} {vdd} {start+0.3n+fbshift+2*per+fbw} 0
++ {start+0.2n+fbshift+5*per} 0 {start+0.3n+fbshift+5*per} {vdd} {start+0.2n+fbshift+5*per+fbw} {vdd} {start+0.3n+fbshift+5*per+fbw} 0)
+
+* controls change 0.5 ns after falling reference edges: clear over the
+* first edge, one calibration pulse on the fourth edge, normal again on the sixth
+Vclr clr 0 PWL(0 {vdd} {start+0.5*per+0.5n} {vdd} {start+0.5*per+0.6n} 0)
+Vcal cal 0 PWL(0 0 {start+2.5*per+0.5n} 0 {start+2.5*per+0.6n} {vdd} {start+4.5*per+0.5n} {vdd} {start+4.5*per+0.6n} 0)
+Ven pen 0 PWL(0 0 {start+2.5*per+0.5n} 0 {start+2.5*per+0.6n} {vdd} {start+3.5*per+0.5n} {vdd} {start+3.5*per+0.6n} 0)
+
+Xpfd refi fb cal pen clr up upb dn dnb vddp 0 pfd
+
+* the pump's four steering switches as the load, each pair steering the
+* pump current between out and dummy, both held at 0.8 V
+* The capacitors stand for the drains of the pump's cascodes and hold each
+* source node while both switches of its pair are briefly off.
+Vout out 0 0.8
+Vdummy dummy 0 0.8
+Isu vdd su 600u
+Isd sd 0 600u
+csu su 0 200f
+csd sd 0 100f
+XMPY dummy up su vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0
+XMPO out upb su vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0
+XMNO out dn sd 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0
+XMNY dummy dnb sd 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0
+
+.option method=gear trtol=1
+.control
+set noaskquit
+op
+let x = 0.5*v(vdd)
+set vh = "$&x"
+
+* line up fb with refi at mid-supply on the first edge
+save v(refi) v(fb)
+echo "running 10 ns transient for the buffer delays"
+tran 2p 10n
+meas tran t_refi when v(refi)=$vh rise=1
+meas tran t_fb when v(fb)=$vh rise=1
+let x = t_refi - t_fb
+set shift = "$&x"
+echo "fb shifted by $shift s"
+alterparam fbshift = $shift
+reset
+
+save v(refi) v(fb) v(up) v(dn) i(Vddp)
+echo "running 175 ns transient"
+tran 2p 175n 0 20p
+
+* nothing may pass while the clear is held
+meas tran up_clear max v(up) from=0 to={5n+0.5*31.25n}
+meas tran dn_clear max v(dn) from=0 to={5n+0.5*31.25n}
+
+* normal mode, second edge after the clear
+meas tran refi_at when v(refi)=$vh rise=3
+meas tran fb_at when v(fb)=$vh rise=3
+meas tran up_rise when v(up)=$vh rise=2
+meas tran dn_rise when v(dn)=$vh rise=2
+meas tran up_fall when v(up)=$vh fall=2
+meas tran dn_fall when v(dn)=$vh fall=2
+
+* calibration pulse
+meas tran cup_rise when v(up)=$vh rise=3
+meas tran cdn_rise when v(dn)=$vh rise=3
+meas tran cup_fall when v(up)=$vh fall=3
+meas tran cdn_fall when v(dn)=$vh fall=3
+
+* normal mode again after calibration
+meas tran aup_rise when v(up)=$vh rise=4
+meas tran aup_fall when v(up)=$vh fall=4
+
+* pfd supply current over the two normal cycles
+meas tran ipfd avg i(Vddp) from={5n+0.5*31.25n} to={5n+2.5*31.25n}
+
+* print figures
+let x = 0.5*(up_clear + dn_clear)/$vh
+echo "clear_leak_frac = $&x"
+let x = 1e12*(up_fall - up_rise)
+echo "t_rst_ps = $&x"
+let x = 1e12*(dn_fall - dn_rise)
+echo "t_rst_dn_ps = $&x"
+let x = 1e9*(cup_fall - cup_rise)
+echo "t_w_ns = $&x"
+let x = 1e9*(cdn_fall - cdn_rise)
+echo "t_w_dn_ns = $&x"
+let x = (cup_fall - cup_rise)/(up_fall - up_rise)
+echo "ratio = $&x"
+let x = 1e12*(aup_fall - aup_rise)
+echo "t_rst_after_ps = $&x"
+let x = 1e12*(fb_at - refi_at)
+echo "input_offset_ps = $&x"
+let x = 1e12*((dn_rise - fb_at) - (up_rise - refi_at) - (cdn_rise - cup_rise))
+echo "skew_ps = $&x"
+let x = 1e12*(cdn_rise - cup_rise)
+echo "out_rise_skew_ps = $&x"
+let x = 1e12*(cdn_fall - cup_fall)
+echo "out_fall_skew_ps = $&x"
+let x = -1e6*ipfd
+echo "ipfd_ua = $&x"
+.endc
+.end
