@@ -470,9 +470,46 @@ PFD down pulse wider than t_rst
    down pulses differ in width", traces such a difference to the unequal gate
    loads of the pump's switch lines.
 
-The PFD's input stage was changed after these runs (commit 63f0828), so
-its crossing figures above are those of the earlier PFD and must be taken
-again.
+The PFD's input stage and flip-flop stages were changed after these runs
+(commits 63f0828 and e920529), and its deck was run again at the four
+crossings on the working tree of e920529 with::
+
+   signoff sim -j 4 --out build/signoff/crossings-pfd signoff/crossings.toml pfd_timing
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - t_rst (up)
+     - Down pulse
+     - t_w
+     - Skew
+   * - ``ss_cold``
+     - 220.8 ps
+     - 283.6 ps
+     - 4.68 ns
+     - -4.69 ps
+   * - ``ff_hot_1v62``
+     - 186.8 ps
+     - 267.5 ps
+     - 4.34 ns
+     - -3.95 ps
+   * - ``ss_rc_low``
+     - 211.4 ps
+     - 265.4 ps
+     - 4.01 ns
+     - -3.00 ps
+   * - ``ff_rc_high``
+     - 155.3 ps
+     - 209.0 ps
+     - 4.36 ns
+     - -2.59 ps
+
+The skew misses its 1.5 ps budget at every crossing and the down pulse
+exceeds 250 ps at three of them, so both failures stand. This deck drives
+refbuf with a pulse rather than the bench's sine. In ``calpath``, which uses
+the sine and centres its sweep, the offset over 10 samples at each sign-off
+corner is within 10 ps (README, Results).
 
 Findings
 --------

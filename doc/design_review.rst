@@ -210,7 +210,9 @@ Review of the first whole circuit
      - t_rst was 363 ps against 150 to 250 ps.
      - minor
      - Shorter reset path with the t_w cells of the same kind.
-     - ``calpath`` prints ``t_rst_ps``; the model's spur row.
+     - ``calpath`` prints ``t_rst_ps``; the drawn PFD's own row
+       ``pfd_reset_width`` on its extracted netlist (``signoff/pfd.toml``);
+       the model's spur row.
    * - DR-18
      - The cpout-to-vctrl gate starved the up current at 1.1 V, 1.62 V and
        -40 C, so the mismatch after calibration was 6.5% there.
@@ -226,8 +228,9 @@ Review of the first whole circuit
      - serious
      - Each leaf is redrawn by hand with wires and devices placed by
        function.
-     - Read at the next review; the PFD, pump and DAC are redrawn with their
-       layouts.
+     - Read at the next review. The PFD, pump, DAC and divider cells are
+       drawn with wires, and LVS of the three drawn blocks compares against
+       them; the other leaves are listed in ``signoff/pending``.
    * - DR-20
      - The offset bench's lock voltage came from a three-point fit.
      - minor

@@ -60,12 +60,27 @@ The figures below come from one `.ci/run` of commit 63f0828 in a clean clone, wi
 | `make mc SEED=1` | Runs the calibration-path bench over the locked number of mismatch samples, drawn from seed `SEED`. |
 | `signoff sim signoff/blocks.toml vco_kvco --corner tt` | Runs one block deck of `benches/blocks/` at one corner, outside the sign-off. |
 | `make logic` | Builds the calibration logic for co-simulation. Its testbench and flow run as the `logic` and `flow` benches. |
+| `make layout` | Draws every block of `layout/` with Magic, one Tcl script a block, into `build/layout/`. |
+| `make layout-pictures` | Renders each drawn block into `doc/CELL_layout.png` with KLayout (`layout/png.py`). The pictures in `doc/` are generated this way. |
+| `signoff run signoff/cp.toml` | Checks one drawn block: DRC, LVS, extraction and its own row on the extracted netlist. `make check` runs the configuration of every drawn block after the whole sign-off. |
 
 The figures above come from the sign-off command `signoff`, which is a tool this project needs: it runs the project's benches at the corners and samples of the locked specification and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
 
+## Drawn blocks
+
+Three blocks are drawn in Magic from the kit's own device generators and wired by hand. Each has its own configuration of kind analog, with one row judged on its extracted netlist. Only the trim DAC's extracted netlist replaces its schematic in `signoff/devsyn.toml` so far. The pump's extracted netlist moves the fixed charge that calibration does not see, and the drawn PFD's wiring doubles its reset width, so both still run from their schematics there (`signoff/pending`).
+
+| Block | Configuration | Area | Wiring | Own row | Layout |
+|---|---|---|---|---|---|
+| trim_dac | `signoff/trim_dac.toml` | 1030 µm² | 121 fF | worst step error over every code, at most 0.5 LSB over 20 samples | `doc/trim_dac_layout.png` |
+| cp | `signoff/cp.toml` | 14,659 µm² | about 1.6 pF | change of up − down between a lock voltage and 0.5 or 1.1 V, at most 1.5% of Icp | `doc/cp_layout.png` |
+| pfd | `signoff/pfd.toml` | 8022 µm² | 799 fF | t_rst 150 to 250 ps (pending) | `doc/pfd_layout.png` |
+
+`signoff/cp.toml` also holds a planted layout fault (`tests/cases/cp_switch_drain.patch`, a steering switch wired to the wrong node), which LVS must catch.
+
 ## Tools
 
-The project needs the tools of the chip machine image: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, xschem, OpenROAD-flow-scripts with sky130hd, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (`requirements.txt`), and `signoff`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+The project needs the tools of the chip machine image: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, xschem, OpenROAD-flow-scripts with sky130hd, Magic, the SKY130 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, for the layout pictures only), Python 3 with numpy, scipy and pytest (`requirements.txt`), and `signoff`. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
 
 ## Layout of the repository
 
@@ -77,7 +92,8 @@ The project needs the tools of the chip machine image: ngspice 45 with XSPICE an
 | `benches/` | Sign-off benches (decks and Python command benches) and block decks in `benches/blocks/` |
 | `devsyn/` | Waveform measurements and the code that writes the command benches' decks |
 | `tests/` | Tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | Design review, design notes |
+| `layout/` | One Magic Tcl script for each drawn block, and the picture script |
+| `doc/` | Design review, design notes, crossings, layout pictures |
 | `signoff/` | Configuration, the locked limits and the pending list |
 
 ## Interface rules
