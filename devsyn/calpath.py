@@ -19,9 +19,6 @@ FB_EDGE = 0.1e-9
 # 1e-3 one tt sample read -6.4 ps where 2e-5 gave -12.6 ps, and the rest of
 # the run costs half as much at 1e-3. The trapezoidal rule is nearer the
 # tight result than Gear at the same tolerance.
-# Without gmin and source stepping the operating point converges at once;
-# with them, a sample of the resized PFD took 132 s in stepping that failed
-# before the transient operating point found the same state.
 METHOD = "trap"
 MAX_STEP = "293p"
 XTRTOL = 1
@@ -126,7 +123,7 @@ cw_cpout cpout 0 20f
 cw_refi refi 0 25f
 cw_fb fb 0 20f
 
-.option method={METHOD} xtrtol={XTRTOL} reltol={RELTOL} gminsteps=0 srcsteps=0
+.option method={METHOD} xtrtol={XTRTOL} reltol={RELTOL}
 .tran 5p {plan.stop} 0 {MAX_STEP}
 .control
 save {' '.join(saves)}

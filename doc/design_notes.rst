@@ -660,12 +660,13 @@ Tall pump sources broke the latch-up rules
 
 Operating point of the resized PFD stalled in gmin stepping
     With the resized PFD, the operating point of most ``calpath`` samples
-    failed dynamic gmin, true gmin and source stepping before the
-    transient operating point converged. In one tt sample this took 132 s
-    of the 26 ns input probe and about as much again in the main run, and
-    that sample used 8.46 CPU minutes against 2.4 to 3.2 for the others (CI
-    run of e920529). With ``gminsteps=0 srcsteps=0`` the same probe
-    converged at once in 5.8 s and gave the same refbuf and fb delays
-    (459.5 and 199.2 ps), and the sample's offset moved from 4.685 to
-    4.699 ps.
-
+    fails dynamic gmin, true gmin and source stepping before the transient
+    operating point converges. In one tt sample this took 132 s of the
+    26 ns input probe and about as much again in the main run, and that
+    sample used 8.46 CPU minutes against 2.4 to 3.2 for the others (CI run
+    of e920529). With ``gminsteps=0 srcsteps=0`` that probe converged at
+    once in 5.8 s with the same refbuf and fb delays, but in the next CI run
+    (eb2137a) the transient operating point then failed with "timestep too
+    small" in 6 of the 30 samples, so the stepping is back to its default.
+    The PFD's operating point still needs a cure, for example nodesets on
+    the flip-flop states that the clear input sets.
