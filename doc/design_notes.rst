@@ -670,3 +670,15 @@ Operating point of the resized PFD stalled in gmin stepping
     small" in 6 of the 30 samples, so the stepping is back to its default.
     The PFD's operating point still needs a cure, for example nodesets on
     the flip-flop states that the clear input sets.
+
+Lock at tt slowed with the resized PFD and the unit DAC
+    In the CI run of e920529 the whole circuit at tt locked in 889.3 ns,
+    against 639.3 ns before the PFD was resized and the DAC rebuilt (CI run
+    of 63f0828), and at ss_cold in 795.1 ns against 638.8 ns, while ff_hot
+    improved from 702.0 to 545.7 ns. At tt the first error after calibration
+    was 221 ps, the error overshot to -149 ps about 300 ns after calibration
+    and then decayed with a time constant of about 350 ns, close to R C1,
+    to -16.9 ps at the end of the record. The start offset was 0.1226%
+    against 0.1127%. The cause of the larger overshoot is not found yet; the
+    row holds with 11% margin at tt.
+

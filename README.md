@@ -15,40 +15,43 @@ Its main figure is the static phase offset after an on-chip calibration of the p
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 63f0828 in a clean clone, with an empty HOME: `signoff run` ended SIGNOFF OPEN, the whole CI took 37.9 minutes on 8 cores and 173.1 CPU-minutes. Every figure is from schematics with estimated wire loads. No drawn layout is simulated yet, and the Python model is not built. Rows that are not met are listed in `signoff/pending`.
+The figures below come from `.ci/run` in a clean clone with an empty HOME, of commit aab929a. `signoff run signoff/devsyn.toml` ended SIGNOFF OPEN, and the configurations of the drawn blocks ended SIGNOFF PASS (cp, trim_dac) and SIGNOFF OPEN (pfd). The whole CI took 32.9 minutes on 8 cores and 164.7 CPU-minutes (GNU time, user and system). An earlier run of e920529, whose circuits and benches are the same, printed the same figures in 39.2 minutes and 182.6 CPU-minutes, so CPU time varies by about 10% between runs on this machine. The trim DAC runs from its extracted layout. Every other block runs from its schematic, with estimated loads on the wires between blocks, and the Python model is not built. Rows that are not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Static phase offset after calibration, 10 samples | at most 10 ps | 2.7 to 13.1 ps (3 above) | 0.3 to 13.8 ps (2 above) | 0.6 to 17.6 ps (2 above) | transistors (schematic) |
-| Pump mismatch after calibration, 0.5 to 1.1 V, 10 samples | at most 3% | 0.22 to 1.22% | 0.22 to 1.01% | 0.43 to 1.04% | transistors (schematic) |
-| Pump mismatch before calibration, 10 samples | at most 12% | 0.27 to 4.60% | 0.39 to 4.97% | 0.15 to 4.57% | transistors (schematic) |
-| Calibration length | at most 15 cycles | 15 | 15 | 15 | transistors (schematic) |
-| Lock within 50 ps after calibration | at most 1000 ns | 639.3 ns | 638.8 ns | 702.0 ns | transistors (schematic) |
-| VCO offset when the loop closes | at least 0.1% | 0.1127% | 0.1112% | 0.1231% | transistors (schematic) |
-| Supply current while locked | at most 8 mA | 5.51 mA | | | transistors (schematic) |
-| Pump bias start-up, 5 samples | at most 100 ns | 48.6 to 52.0 ns | 57.6 to 60.7 ns | 41.6 to 45.9 ns | schematic |
+| Static phase offset after calibration, 10 samples | at most 10 ps | 0.26 to 4.69 ps | 0.07 to 8.77 ps | 1.04 to 8.69 ps | transistors (schematic, extracted DAC) |
+| Pump mismatch after calibration, 0.5 to 1.1 V, 10 samples | at most 3% | 0.19 to 0.73% | 0.19 to 0.65% | 0.52 to 1.19% | transistors (schematic, extracted DAC) |
+| Pump mismatch before calibration, 10 samples | at most 12% | 0.52 to 5.33% | 0.47 to 5.37% | 0.45 to 5.73% | transistors (schematic, extracted DAC) |
+| Calibration length | at most 15 cycles | 15 | 15 | 15 | transistors (schematic, extracted DAC) |
+| Lock within 50 ps after calibration | at most 1000 ns | 889.3 ns | 795.1 ns | 545.7 ns | transistors (schematic, extracted DAC) |
+| VCO offset when the loop closes | at least 0.1% | 0.1226% | 0.1072% | 0.1246% | transistors (schematic, extracted DAC) |
+| Supply current while locked | at most 8 mA | 5.52 mA | | | transistors (schematic, extracted DAC) |
+| Pump bias start-up, 5 samples | at most 100 ns | 57.6 to 59.8 ns | 62.4 to 64.0 ns | 52.9 to 54.6 ns | schematic, extracted DAC |
 | VCO lowest frequency | at most 1700 MHz | 1663.9 | 1631.9 | 1659.9 | schematic |
 | VCO highest frequency | at least 1900 MHz | 2009.6 | 2038.7 | 1929.7 | schematic |
 | Adjacent band overlap | at least 20% | 37.9 | 28.0 | 44.5 | schematic |
 | VCO start-up from seeded noise | at most 200 ns | 44.0 | 86.8 | 39.4 | schematic |
-| Buffer phase margin, 0.5 to 1.1 V | at least 60 deg | 84.1 to 85.7 | 88.3 to 92.0 | 80.4 to 83.0 | schematic |
-| Regulator phase margin | at least 60 deg | 65.1 | 70.0 | 60.5 | schematic |
+| Buffer phase margin, 0.5 to 1.1 V | at least 60 deg | 83.9 to 85.7 | 88.3 to 92.0 | 80.2 to 82.8 | schematic |
+| Regulator phase margin | at least 60 deg | 67.0 | 70.6 | 65.4 | schematic |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
 | Routed logic: violations, setup and hold slack at slow and fast Liberty | 0, at least 0 | 0; 6.37, 0.73, 8.36, 0.10 ns | | | OpenROAD flow |
 | Phase margin, reference spur, model agreement | 50 deg, -55 dBc, 3 ps | not built | | | model |
+
+The calibration-path bench also prints t_rst, which spreads 175 to 192 ps at tt, 219 to 231 ps at ss_cold and 152 to 168 ps at ff_hot over the same samples, within the 150 to 250 ps of its budget. On the drawn PFD it is 288 to 430 ps (`signoff/pfd.toml`, pending).
 
 ### CPU time
 
 | Bench | Runs in `signoff run` | CPU per run | Source |
 |---|---|---|---|
-| `pll` | 3 | 21.2, 20.5 and 22.7 min for the whole-circuit transient at tt, ss_cold and ff_hot, plus about 1.5 min of tuning runs | the bench's `transient_cpu_min` in the CI run above |
-| `calpath` | 30 | 2.2 to 3.4 min | the bench's `cpu_min` in the CI run above |
+| `pll` | 3 | 16.6, 16.1 and 16.9 min for the whole-circuit transient at tt, ss_cold and ff_hot (22.1, 21.3 and 23.3 min in the run of e920529), plus about 1.5 min of tuning runs | the bench's `transient_cpu_min` in the CI run above |
+| `calpath` | 30 | 2.2 to 3.3 min, and 9.2 min for tt sample 2, whose operating point stalled in gmin stepping (design notes); 89.4 min in all | the bench's `cpu_min` in the CI run above |
 | `vco` | 3 | 2.6 to 2.7 min | the decks of the CI run of commit 795e082 at each corner, run again alone under `time` (the VCO and its decks have not changed since) |
 | `vco_startup` | 3 | 1.1 to 1.2 min | as for `vco` |
 | `regulator` | 3 | 16 to 20 s | as for `vco`, tt and ss_cold |
 | `buffer` | 9 | 8 to 10 s | as for `vco`, tt and ss_cold at 0.8 V |
-| `bias_startup` | 15 | 5 to 6 s | as for `vco`, tt and ss_cold sample 1 |
+| `bias_startup` | 15 | 5 to 6 s | as for `vco`, tt and ss_cold sample 1, before the deck read the pump's pins |
 | `logic`, `flow` | 1 each | the rest, about 5 min with the build | the CI run's total less the above |
+| `signoff/cp.toml`, `signoff/pfd.toml`, `signoff/trim_dac.toml` | 1 each | about 2.2, 4.2 and 0.8 min | the helpers' runs of each configuration with `-j 2` |
 
 ## Using it
 
@@ -72,8 +75,8 @@ Three blocks are drawn in Magic from the kit's own device generators and wired b
 
 | Block | Configuration | Area | Wiring | Own row | Layout |
 |---|---|---|---|---|---|
-| trim_dac | `signoff/trim_dac.toml` | 1030 µm² | 121 fF | worst step error over every code, at most 0.5 LSB over 20 samples | `doc/trim_dac_layout.png` |
-| cp | `signoff/cp.toml` | 14,659 µm² | about 1.6 pF | change of up − down between a lock voltage and 0.5 or 1.1 V, at most 1.5% of Icp | `doc/cp_layout.png` |
+| trim_dac | `signoff/trim_dac.toml` | 1030 µm² | 121 fF | worst step error over every code, at most 0.5 LSB over 20 samples (0.287 LSB worst) | `doc/trim_dac_layout.png` |
+| cp | `signoff/cp.toml` | 14,659 µm² | 1526 fF | change of up − down between a lock voltage and 0.5 or 1.1 V, at most 1.5% of Icp (0.33% worst) | `doc/cp_layout.png` |
 | pfd | `signoff/pfd.toml` | 8022 µm² | 799 fF | t_rst 150 to 250 ps (pending) | `doc/pfd_layout.png` |
 
 `signoff/cp.toml` also holds a planted layout fault (`tests/cases/cp_switch_drain.patch`, a steering switch wired to the wrong node), which LVS must catch.
