@@ -9,8 +9,16 @@ import numpy as np
 from devsyn import logic, sim
 
 PERIOD = sim.PERIOD
+# fb reaches the PFD from the counter's output stage, as in the chip: the
+# last two stages of div23_first, taken by device name from the cell's
+# netlist, with the counter's 5 fF on the output. The bench drives their
+# inputs: the cell's clock fin rises at each divider edge while the swallow
+# state ym is high, and ym falls FB_WIDTH later.
+COUNTER_STAGE = ("xmpzo", "xmnzoc", "xmnzo", "xmpor", "xmpfb", "xmnfb")
 FB_WIDTH = 3e-9
 FB_EDGE = 0.1e-9
+FB_CLOCK_HIGH = 0.5e-9
+FB_SWALLOW_LEAD = 0.5e-9
 # Calibration and the offset need the tight truncation error that XSPICE
 # devices impose (trtol 1): xtrtol 7 moved the offset by 1 to 4 ps and ended
 # the search one code higher at tt. The pump-current windows after the offset
@@ -63,12 +71,34 @@ def steps(points: list[tuple[float, float]], vdd: float, edge: float = 1e-9) -> 
     return out
 
 
-def feedback_pwl(edges: list[float], vdd: float) -> str:
-    """Pulses rising at each edge, as a piecewise-linear source."""
+def pulses(edges: list[float], vdd: float, before: float, width: float) -> str:
+    """Pulses from `before` ahead of each edge to `width` after it, as a piecewise-linear source."""
     points = [(0.0, 0.0)]
     for edge in sorted(edges):
-        points += [(edge, 0.0), (edge + FB_EDGE, vdd), (edge + FB_WIDTH, vdd), (edge + FB_WIDTH + FB_EDGE, 0.0)]
+        start, end = edge - before, edge + width
+        points += [(start, 0.0), (start + FB_EDGE, vdd), (end, vdd), (end + FB_EDGE, 0.0)]
     return pwl(points)
+
+
+def counter_stage(netlist) -> str:
+    """The counter's output stage as a subcircuit, from div23_first in the bench's netlist."""
+    lines, inside = [], False
+    for line in netlist.read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "div23_first"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif inside and words:
+            lines.append(line.strip())
+    found = {line.split()[0].lower(): line for line in lines if line.split()[0].lower() in COUNTER_STAGE}
+    missing = [name for name in COUNTER_STAGE if name not in found]
+    if missing:
+        raise sim.SimulationError(f"{netlist}: div23_first has no {', '.join(missing)}")
+    body = "\n".join(found[name] for name in COUNTER_STAGE)
+    return f".subckt counter_stage fin ym rstb modout vdd vss\n{body}\n.ends counter_stage"
 
 
 def deck(corner: sim.Corner, plan: Plan, output: str) -> str:
@@ -85,8 +115,11 @@ rvco vdd ib_vco 100k
 * reference and divider output from bench sources
 {sim.reference_source(vdd)}
 xrefbuf ref refi vdd 0 refbuf
-vfbsrc fbsrc 0 {feedback_pwl(plan.feedback_edges, vdd)}
-xfbdrv fbsrc fb vdd 0 logic_buf
+{counter_stage(corner.netlist)}
+vfin fin 0 {pulses(plan.feedback_edges, vdd, 0.0, FB_CLOCK_HIGH)}
+vym ym 0 {pulses(plan.feedback_edges, vdd, FB_SWALLOW_LEAD, FB_WIDTH)}
+xfbdrv fin ym vdd fb vdd 0 counter_stage
+cw_counter fb 0 5f
 
 * control voltage held by the bench from the operating point on
 vhold vctrl 0 {pwl(plan.hold)}
