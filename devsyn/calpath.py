@@ -11,7 +11,8 @@ from devsyn import logic, sim
 PERIOD = sim.PERIOD
 # fb reaches the PFD from the counter's output stage, as in the chip: the
 # last two stages of div23_first, taken by device name from the cell's
-# netlist, with the counter's 5 fF on the output. The bench drives their
+# netlist, with the counter's 5 fF on the output, then the copy of refbuf
+# that buffers the counter's output in pll_core. The bench drives their
 # inputs: the cell's clock fin rises at each divider edge while the swallow
 # state ym is high, and ym falls FB_WIDTH later.
 COUNTER_STAGE = ("xmpzo", "xmnzoc", "xmnzo", "xmpor", "xmpfb", "xmnfb")
@@ -118,8 +119,9 @@ xrefbuf ref refi vdd 0 refbuf
 {counter_stage(corner.netlist)}
 vfin fin 0 {pulses(plan.feedback_edges, vdd, 0.0, FB_CLOCK_HIGH)}
 vym ym 0 {pulses(plan.feedback_edges, vdd, FB_SWALLOW_LEAD, FB_WIDTH)}
-xfbdrv fin ym vdd fb vdd 0 counter_stage
-cw_counter fb 0 5f
+xfbdrv fin ym vdd fbc vdd 0 counter_stage
+cw_counter fbc 0 5f
+xfbbuf fbc fb vdd 0 refbuf
 
 * control voltage held by the bench from the operating point on
 vhold vctrl 0 {pwl(plan.hold)}

@@ -44,7 +44,13 @@ xvbuf vp vn ck ckb lo_p lo_n vdd vss vco_buf
 * divider with retimed reset
 xretime div_rst refi div_rst_q vdd vss rst_retime
 xdiv2 ck div_rst_q half vdd vss div2
-xcounter half nsel3 nsel2 nsel1 nsel0 div_rst_q fb vdd vss counter
+xcounter half nsel3 nsel2 nsel1 nsel0 div_rst_q fbc vdd vss counter
+* fb reaches the PFD through a copy of refbuf, so that both PFD inputs are
+* driven by the same 6/3 um output stage into about the same load. The PFD's
+* input inverters delay a slow edge more than a fast one, and calibration
+* does not see that delay; the counter's own 2/1 um output inverter is too
+* weak for the PFD's input stage.
+xfbbuf fbc fb vdd vss refbuf
 
 * estimated wire loads
 cw_vctrl vctrl vss 60f

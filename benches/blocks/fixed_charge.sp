@@ -10,11 +10,12 @@ Vdd vdd 0 {vdd}
 Ibias ibias 0 10u
 Ibias2 ibias2 0 10u
 
-* reference through refbuf, feedback through a logic buffer as in the loop
+* reference through refbuf, feedback through the copy of refbuf that
+* buffers the counter's output, as in the loop
 Vref refs 0 PULSE(0 {vdd} {start} 0.5n 0.5n {per/2-0.5n} {per})
 Rref refs ref 50
 Xrefbuf ref refi vdd 0 refbuf
-Xfbbuf fbs fb vdd 0 logic_buf
+Xfbbuf fbs fb vdd 0 refbuf
 cw_refi refi 0 25f
 cw_fb fb 0 20f
 

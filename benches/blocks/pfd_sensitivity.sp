@@ -8,11 +8,12 @@ Vdd vdd 0 {vdd}
 Ibias ibias 0 10u
 Ibias2 ibias2 0 10u
 
-* sine reference through refbuf as in calpath, feedback through a logic buffer
+* sine reference through refbuf as in calpath, feedback through the copy of
+* refbuf that buffers the counter's output
 Vref refs 0 SIN({vdd/2} {vdd/2} 32e6 0 0 -90)
 Rref refs ref 50
 Xrefbuf ref refi vdd 0 refbuf
-Xfbbuf fbs fb vdd 0 logic_buf
+Xfbbuf fbs fb vdd 0 refbuf
 cw_refi refi 0 25f
 cw_fb fb 0 20f
 
