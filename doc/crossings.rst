@@ -471,8 +471,9 @@ PFD down pulse wider than t_rst
    loads of the pump's switch lines.
 
 The PFD's input stage and flip-flop stages were changed after these runs
-(commits 63f0828 and e920529), and its deck was run again at the four
-crossings on the working tree of e920529 with::
+(commits 63f0828 and e920529), and fb now reaches the PFD through a copy of
+refbuf, as in the loop, where the deck used a logic_buf. The deck was run
+again at the four crossings on the working tree of 81fbce5 with::
 
    signoff sim -j 4 --out build/signoff/crossings-pfd signoff/crossings.toml pfd_timing
 
@@ -485,25 +486,25 @@ crossings on the working tree of e920529 with::
      - t_w
      - Skew
    * - ``ss_cold``
-     - 220.8 ps
-     - 283.6 ps
+     - 221.8 ps
+     - 282.8 ps
      - 4.68 ns
-     - -4.69 ps
+     - -2.99 ps
    * - ``ff_hot_1v62``
-     - 186.8 ps
-     - 267.5 ps
+     - 187.0 ps
+     - 267.2 ps
      - 4.34 ns
-     - -3.95 ps
+     - -2.99 ps
    * - ``ss_rc_low``
-     - 211.4 ps
-     - 265.4 ps
+     - 211.8 ps
+     - 264.9 ps
      - 4.01 ns
-     - -3.00 ps
+     - -2.25 ps
    * - ``ff_rc_high``
-     - 155.3 ps
-     - 209.0 ps
+     - 155.4 ps
+     - 208.8 ps
      - 4.36 ns
-     - -2.59 ps
+     - -2.18 ps
 
 The skew misses its 1.5 ps budget at every crossing and the down pulse
 exceeds 250 ps at three of them, so both failures stand. This deck drives

@@ -682,3 +682,27 @@ Lock at tt slowed with the resized PFD and the unit DAC
     against 0.1127%. The cause of the larger overshoot is not found yet; the
     row holds with 11% margin at tt.
 
+
+Counter's output stage gave fb a slow edge
+    ``calpath`` drove fb from a logic_buf, but in the chip the counter's
+    2/1 um modout inverter in div23_first drove the PFD's fb pin. With that
+    stage in the deck (f55c5ac), fb rose in 467 ps (20 to 80%) at ss_cold
+    and 367 ps at tt against 239 and 245 ps on refi, and the offset after
+    calibration was -10.9 ps at ss_cold and -3.3 ps at tt without mismatch.
+    The PFD's input inverters delay a slow edge more than a fast one, and
+    calibration trims only the current difference. fb now passes through a
+    copy of refbuf in pll_core, so both PFD inputs are driven by the same
+    6/3 um output stage (81fbce5). fb rises in 179, 133 and 115 ps at
+    ss_cold, tt and ff_hot, and the offset is -0.2, +0.04 and -1.8 ps
+    without mismatch, and -3.7 to +5.7, -4.4 to +5.0 and -7.2 to +2.4 ps
+    over 10 samples (scratch ``signoff sim`` runs of ``calpath``). refi
+    stays slower, 239 to 258 ps, because refbuf's first stage follows the
+    sine. A refbuf of four stages on both inputs matched the two edges
+    within 8 ps with offsets of +1.4, +0.3 and -1.7 ps, but shortened
+    t_rst to 213, 168 and 141 ps, below the 150 ps end of its budget at
+    ff_hot, so the buffer keeps two stages. On the drawn PFD, pump and DAC
+    the slow edge had hidden most of the extracted fixed charge at tt: with
+    fb through refbuf the offset there is +13.7 to +25.2 ps
+    (``signoff/pending``, ``extracted_fixed_charge``). The whole circuit
+    with the drawn PFD, pump and DAC locks at ss_cold in 482.5 ns, and from
+    the schematics in 670.1 ns.

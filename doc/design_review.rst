@@ -291,3 +291,9 @@ Review of the changed plan
        every corner and sample, and ``net_change_pct`` of ``cp_current.sp``
        (0.31, 0.24 and 0.36% at tt, ss_cold and ff_hot, ``signoff sim
        signoff/blocks.toml cp_current`` on commit 2bde326).
+   * - DR-26
+     - The counter's weak output stage gave fb a slow edge and -10.9 ps at
+       ss_cold; ``calpath`` drove fb from a stronger buffer.
+     - serious
+     - fb passes through a copy of refbuf.
+     - ``static_phase_offset`` row, fb from div23_first's output stage.

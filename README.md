@@ -8,7 +8,7 @@ Its main figure is the static phase offset after an on-chip calibration of the p
  ref -> refbuf -> pfd -up/dn-> cp + trim_dac -> sense -> lpf -vctrl-> vco -> vco_buf -> lo_p, lo_n
                    ^             | dummy <- rrbuf <- vctrl   | vsense, vref           |
                    |             +--------> comparator <-----+                        |
-                   +---- fb <- counter (27..29) <- div2 <- rst_retime ----------------+
+                   +---- fb <- refbuf <- counter (27..29) <- div2 <- rst_retime ------+
  cal_ctrl (SystemVerilog): ref, rst_n, cal_req, comparator -> cal, pump_en, sense_rst,
                            pfd_clr, comp_clk, div_rst, trim[4:0], trim_half, cal_done
 ```
@@ -71,7 +71,7 @@ The figures above come from the sign-off command `signoff`, which is a tool this
 
 ## Drawn blocks
 
-Three blocks are drawn in Magic from the kit's own device generators and wired by hand. Each has its own configuration of kind analog, with one row judged on its extracted netlist. Only the trim DAC's extracted netlist replaces its schematic in `signoff/devsyn.toml` so far. The pump's extracted netlist moves the fixed charge that calibration does not see, and the drawn PFD's wiring doubles its reset width, so both still run from their schematics there (`signoff/pending`).
+Three blocks are drawn in Magic from the kit's own device generators and wired by hand. Each has its own configuration of kind analog, with one row judged on its extracted netlist. Only the trim DAC's extracted netlist replaces its schematic in `signoff/devsyn.toml` so far. The pump's extracted netlist moves the fixed charge that calibration does not see, and with the drawn PFD and pump the offset row fails at every corner, ff_hot included. The drawn PFD's wiring also doubles its reset width, so both still run from their schematics there (`signoff/pending`).
 
 | Block | Configuration | Area | Wiring | Own row | Layout |
 |---|---|---|---|---|---|
