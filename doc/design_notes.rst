@@ -702,7 +702,8 @@ Counter's output stage gave fb a slow edge
     t_rst to 213, 168 and 141 ps, below the 150 ps end of its budget at
     ff_hot, so the buffer keeps two stages. On the drawn PFD, pump and DAC
     the slow edge had hidden most of the extracted fixed charge at tt: with
-    fb through refbuf the offset there is +13.7 to +25.2 ps
+    fb through refbuf the offset there is +13.7 to +25.2 ps over 10 samples
     (``signoff/pending``, ``extracted_fixed_charge``). The whole circuit
     with the drawn PFD, pump and DAC locks at ss_cold in 482.5 ns, and from
-    the schematics in 670.1 ns.
+    the schematics in 670.1 ns. The drawn-block runs used a copy of
+    ``signoff/devsyn.toml`` with ``[[cell]]`` entries for pfd and cp added.
