@@ -679,8 +679,11 @@ Lock at tt slowed with the resized PFD and the unit DAC
     was 221 ps, the error overshot to -149 ps about 300 ns after calibration
     and then decayed with a time constant of about 350 ns, close to R C1,
     to -16.9 ps at the end of the record. The start offset was 0.1226%
-    against 0.1127%. The cause of the larger overshoot is not found yet; the
-    row holds with 11% margin at tt.
+    against 0.1127%. With fb through the copy of refbuf (81fbce5) the first
+    error at tt is -64 ps and the loop locks in 608.1 ns, and in 670.1 and
+    545.8 ns at ss_cold and ff_hot (scratch ``pll`` runs without mismatch),
+    so the late first edge explains most of the slower lock; the overshoot
+    was not studied further.
 
 
 Counter's output stage gave fb a slow edge
