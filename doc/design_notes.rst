@@ -682,7 +682,7 @@ Lock at tt slowed with the resized PFD and the unit DAC
     against 0.1127%. With fb through the copy of refbuf (81fbce5) the first
     error at tt is -64 ps and the loop locks in 608.1 ns, and in 670.1 and
     545.8 ns at ss_cold and ff_hot (scratch ``pll`` runs without mismatch),
-    so the late first edge explains most of the slower lock; the overshoot
+    which points to the late first edge as most of the cause; the overshoot
     was not studied further.
 
 
