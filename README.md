@@ -15,16 +15,16 @@ Its main figure is the static phase offset after an on-chip calibration of the p
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone with an empty HOME, of commit aab929a. `signoff run signoff/devsyn.toml` ended SIGNOFF OPEN, and the configurations of the drawn blocks ended SIGNOFF PASS (cp, trim_dac) and SIGNOFF OPEN (pfd). The whole CI took 32.9 minutes on 8 cores and 164.7 CPU-minutes (GNU time, user and system). An earlier run of e920529, whose circuits and benches are the same, printed the same figures in 39.2 minutes and 182.6 CPU-minutes, so CPU time varies by about 10% between runs on this machine. The trim DAC runs from its extracted layout. Every other block runs from its schematic, with estimated loads on the wires between blocks, and the Python model is not built. Rows that are not met are listed in `signoff/pending`.
+The figures below come from `.ci/run` in a clean clone with an empty HOME, of commit 53b143d. `signoff run signoff/devsyn.toml` ended SIGNOFF OPEN, and the configurations of the drawn blocks ended SIGNOFF PASS (cp, trim_dac) and SIGNOFF OPEN (pfd). The whole CI took 12.6 minutes on 8 cores and 60.1 CPU-minutes (GNU time, user and system). This machine is faster than the one of the earlier runs, where the same CI took 33 to 39 minutes and 165 to 183 CPU-minutes, so CPU times from different machines do not compare. The trim DAC runs from its extracted layout. Every other block runs from its schematic, with estimated loads on the wires between blocks, and the Python model is not built. Rows that are not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Static phase offset after calibration, 10 samples | at most 10 ps | 0.26 to 4.69 ps | 0.07 to 8.77 ps | 1.04 to 8.69 ps | transistors (schematic, extracted DAC) |
-| Pump mismatch after calibration, 0.5 to 1.1 V, 10 samples | at most 3% | 0.19 to 0.73% | 0.19 to 0.65% | 0.52 to 1.19% | transistors (schematic, extracted DAC) |
-| Pump mismatch before calibration, 10 samples | at most 12% | 0.52 to 5.33% | 0.47 to 5.37% | 0.45 to 5.73% | transistors (schematic, extracted DAC) |
+| Static phase offset after calibration, 10 samples | at most 10 ps | 0.07 to 4.96 ps | 0.20 to 5.73 ps | 0.24 to 7.24 ps | transistors (schematic, extracted DAC) |
+| Pump mismatch after calibration, 0.5 to 1.1 V, 10 samples | at most 3% | 0.49 to 1.28% | 0.14 to 0.79% | 0.52 to 1.72% | transistors (schematic, extracted DAC) |
+| Pump mismatch before calibration, 10 samples | at most 12% | 0.55 to 4.80% | 0.60 to 5.30% | 0.32 to 5.18% | transistors (schematic, extracted DAC) |
 | Calibration length | at most 15 cycles | 15 | 15 | 15 | transistors (schematic, extracted DAC) |
-| Lock within 50 ps after calibration | at most 1000 ns | 889.3 ns | 795.1 ns | 545.7 ns | transistors (schematic, extracted DAC) |
-| VCO offset when the loop closes | at least 0.1% | 0.1226% | 0.1072% | 0.1246% | transistors (schematic, extracted DAC) |
+| Lock within 50 ps after calibration | at most 1000 ns | 608.1 ns | 670.1 ns | 545.8 ns | transistors (schematic, extracted DAC) |
+| VCO offset when the loop closes | at least 0.1% | 0.1160% | 0.1112% | 0.1206% | transistors (schematic, extracted DAC) |
 | Supply current while locked | at most 8 mA | 5.52 mA | | | transistors (schematic, extracted DAC) |
 | Pump bias start-up, 5 samples | at most 100 ns | 57.6 to 59.8 ns | 62.4 to 64.0 ns | 52.9 to 54.6 ns | schematic, extracted DAC |
 | VCO lowest frequency | at most 1700 MHz | 1663.9 | 1631.9 | 1659.9 | schematic |
@@ -37,21 +37,21 @@ The figures below come from `.ci/run` in a clean clone with an empty HOME, of co
 | Routed logic: violations, setup and hold slack at slow and fast Liberty | 0, at least 0 | 0; 6.37, 0.73, 8.36, 0.10 ns | | | OpenROAD flow |
 | Phase margin, reference spur, model agreement | 50 deg, -55 dBc, 3 ps | not built | | | model |
 
-The calibration-path bench also prints t_rst, which spreads 175 to 192 ps at tt, 219 to 231 ps at ss_cold and 152 to 168 ps at ff_hot over the same samples, within the 150 to 250 ps of its budget. On the drawn PFD it is 288 to 430 ps (`signoff/pfd.toml`, pending).
+The calibration-path bench also prints t_rst, which spreads 175 to 191 ps at tt, 219 to 233 ps at ss_cold and 152 to 165 ps at ff_hot over the same samples, within the 150 to 250 ps of its budget. On the drawn PFD it is 288 to 430 ps (`signoff/pfd.toml`, pending).
 
 ### CPU time
 
 | Bench | Runs in `signoff run` | CPU per run | Source |
 |---|---|---|---|
-| `pll` | 3 | 16.6, 16.1 and 16.9 min for the whole-circuit transient at tt, ss_cold and ff_hot (22.1, 21.3 and 23.3 min in the run of e920529), plus about 1.5 min of tuning runs | the bench's `transient_cpu_min` in the CI run above |
-| `calpath` | 30 | 2.2 to 3.3 min, and 9.2 min for tt sample 2, whose operating point stalled in gmin stepping (design notes); 89.4 min in all | the bench's `cpu_min` in the CI run above |
-| `vco` | 3 | 2.6 to 2.7 min | the decks of the CI run of commit 795e082 at each corner, run again alone under `time` (the VCO and its decks have not changed since) |
-| `vco_startup` | 3 | 1.1 to 1.2 min | as for `vco` |
-| `regulator` | 3 | 16 to 20 s | as for `vco`, tt and ss_cold |
-| `buffer` | 9 | 8 to 10 s | as for `vco`, tt and ss_cold at 0.8 V |
-| `bias_startup` | 15 | 5 to 6 s | as for `vco`, tt and ss_cold sample 1, before the deck read the pump's pins |
-| `logic`, `flow` | 1 each | the rest, about 5 min with the build | the CI run's total less the above |
-| `signoff/cp.toml`, `signoff/pfd.toml`, `signoff/trim_dac.toml` | 1 each | about 2.2, 4.2 and 0.8 min | the helpers' runs of each configuration with `-j 2` |
+| `pll` | 3 | 6.5, 6.2 and 7.0 min for the whole-circuit transient at tt, ss_cold and ff_hot, plus about 0.8 min of tuning runs | the bench's `transient_cpu_min` in the CI run above; the tuning decks of its tt run, run again alone under `time` |
+| `calpath` | 30 | 0.82 to 1.04 min; 27.3 min in all | the bench's `cpu_min` in the CI run above |
+| `vco` | 3 | 1.1 min | `signoff sim --samples 0` of the bench at tt and ss_cold in the CI run's tree under `time`, ten such runs at once on 8 cores |
+| `vco_startup` | 3 | 0.5 min | as for `vco` |
+| `regulator` | 3 | 4 to 5 s | as for `vco` |
+| `buffer` | 9 | about 2 s | as for `vco`, three runs in 5 to 6 s |
+| `bias_startup` | 15 | about 2.5 s | as for `vco`, without mismatch |
+| `logic`, `flow` | 1 each | the rest, about 4 min with the build | the CI run's total less the above |
+| `signoff/cp.toml`, `signoff/pfd.toml`, `signoff/trim_dac.toml` | 1 each | under half a minute each | the CI run's log (13, 21 and 4 s of simulation) |
 
 ## Using it
 
