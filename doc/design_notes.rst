@@ -685,7 +685,6 @@ Lock at tt slowed with the resized PFD and the unit DAC
     which points to the late first edge as most of the cause; the overshoot
     was not studied further.
 
-
 Counter's output stage gave fb a slow edge
     ``calpath`` drove fb from a logic_buf, but in the chip the counter's
     2/1 um modout inverter in div23_first drove the PFD's fb pin. With that
