@@ -94,12 +94,14 @@ layout-pictures: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the tests, then the whole sign-off and each drawn block's own
+# the tests, then the whole sign-off, the offset row on the drawn blocks and
+# each drawn block's own
 BLOCK_CONFIGS := $(wildcard $(patsubst %,signoff/%.toml,$(LAYOUTS)))
+DRAWN_CONFIG := signoff/drawn.toml
 
 check: all test
 	status=0; \
-	for config in $(CONFIG) $(BLOCK_CONFIGS); do \
+	for config in $(CONFIG) $(DRAWN_CONFIG) $(BLOCK_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	exit $$status

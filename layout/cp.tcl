@@ -241,6 +241,15 @@ set rows {
 }
 set ports {up upb dn dnb out dummy dacin nbias ibias vdd vss}
 set first_tracks {su sd out dummy}
+# The switch gates swing the whole supply on every edge, and a few fF from
+# them onto a bias net (vgc, dacin) leaves a charge that calibration does not
+# see. Their gate tracks come first, next to the devices, with the row's
+# supply track beside them as a shield, and their columns sit between the
+# two supply columns. An empty slot (-) parts each complementary pair, whose
+# opposite swings would otherwise double the coupling between them and slow
+# both edges.
+set switch_gates {up upb dnb dn}
+set first_columns {out dummy vdd up - upb dnb - dn vss}
 
 # Lay out each row in x and list its tracks
 puts "placing the rows"
@@ -279,6 +288,18 @@ foreach {kind place devices} $rows {
             if {[lsearch $side_nets $net] < 0} {lappend side_nets $net}
         }
     }
+    set gates_ordered {}
+    foreach net $switch_gates {
+        if {[lsearch $gate_nets $net] >= 0} {lappend gates_ordered $net}
+    }
+    set supply [expr {$kind eq "pmos" ? "vdd" : "vss"}]
+    if {[llength $gates_ordered] > 0 && [lsearch $gate_nets $supply] >= 0} {
+        lappend gates_ordered $supply
+    }
+    foreach net $gate_nets {
+        if {[lsearch $gates_ordered $net] < 0} {lappend gates_ordered $net}
+    }
+    set gate_nets $gates_ordered
     set ordered {}
     foreach net $first_tracks {
         if {[lsearch $side_nets $net] >= 0} {lappend ordered $net}
@@ -386,7 +407,11 @@ foreach key [array names reach] {
     dict lappend track_sets $net $key
 }
 set columns {}
-foreach net [concat {out dummy} $ports [lsort [dict keys $track_sets]]] {
+foreach net [concat $first_columns $ports [lsort [dict keys $track_sets]]] {
+    if {$net eq "-"} {
+        lappend columns $net
+        continue
+    }
     if {[lsearch $columns $net] >= 0} continue
     if {[lsearch $ports $net] >= 0 || [llength [dict get $track_sets $net]] > 1} {
         lappend columns $net
@@ -454,6 +479,7 @@ puts "drawing the columns and ports"
 set bottom [dict get $row([expr {$row_count - 1}]) ring_bottom]
 set pin_y [expr {$bottom - 1.0}]
 foreach net $columns {
+    if {$net eq "-"} continue
     set x [column_x $net]
     set ys [lsort -real $column_y($net)]
     set y1 [expr {[lindex $ys 0] - 0.2}]

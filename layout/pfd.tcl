@@ -64,14 +64,14 @@ set sizes {
     MQUN   nfet_01v8     1.5  0.15
     MHUP   pfet_01v8     16   0.15
     MHUN   nfet_01v8     8    0.15
-    MCUP   pfet_01v8     5    0.15
-    MCUN   nfet_01v8     2.5  0.15
-    MTUP   pfet_01v8     3    0.15
-    MTUN   nfet_01v8     1.5  0.15
-    MFUP   pfet_01v8     8    0.15
-    MFUN   nfet_01v8     9    0.15
-    MFUBP  pfet_01v8     8    0.15
-    MFUBN  nfet_01v8     9    0.15
+    MCUP   pfet_01v8     4.4  0.15
+    MCUN   nfet_01v8     2.2  0.15
+    MTUP   pfet_01v8     2.6  0.15
+    MTUN   nfet_01v8     1.3  0.15
+    MFUP   pfet_01v8     12   0.15
+    MFUN   nfet_01v8     7.8  0.15
+    MFUBP  pfet_01v8     12   0.15
+    MFUBN  nfet_01v8     7.8  0.15
 
     MSADP1 pfet_01v8     0.42 0.15
     MSADP2 pfet_01v8     2    0.15
@@ -98,10 +98,10 @@ set sizes {
     MCDN   nfet_01v8     3.5  0.15
     MTDP   pfet_01v8     4    0.15
     MTDN   nfet_01v8     2    0.15
-    MFDP   pfet_01v8     20   0.15
-    MFDN   nfet_01v8     6    0.15
-    MFDBP  pfet_01v8     20   0.15
-    MFDBN  nfet_01v8     6    0.15
+    MFDP   pfet_01v8     36   0.15
+    MFDN   nfet_01v8     4.4  0.15
+    MFDBP  pfet_01v8     36   0.15
+    MFDBN  nfet_01v8     4.4  0.15
 
     MDP1   pfet_01v8     3    0.15
     MDP2   pfet_01v8     3    0.15
@@ -138,13 +138,13 @@ set rl_segments 10
 set finger_max 4.0
 
 # Geometry in um
-set device_gap 1.0
+set device_gap 0.7
 set track_pitch 0.7
 set gate_offset 1.0
 set side_offset 0.7
 set track_margin 0.8
 set segment_gap 0.6
-set column_pitch 1.2
+set column_pitch 0.9
 set ring_margin 1.6
 set row_gap 2.0
 set cell_pitch 1.6
@@ -270,7 +270,9 @@ proc tap {x y1 y2} {
 # a line has none there. The upper line's sources and drains take the
 # channel above it, the lower line's the channel below. After push the
 # entries move right so that the output drivers share one edge, and a tap
-# ties the n-well of the row's p-channel line.
+# ties the n-well of the row's p-channel line. Taps stand on both sides of
+# the push gap and between the two output drivers, so that no p-diffusion is
+# 15 um or more from one (LU.3).
 set up_path {
     tap
     refi MIRAP vdd ria MIRAN vss ria
@@ -288,6 +290,7 @@ set up_path {
     uy MXUP vdd xu MXUN2 vss uxs
     qu - - - MKU vss xu
     xu MQUP vdd qu MQUN vss qu
+    tap
     push
     tap
     xu MHUP vdd uh MHUN vss uh
@@ -295,6 +298,7 @@ set up_path {
     vdd - - - MTUN ut uh
     uh MCUP vdd uc MCUN vss uc
     uc MFUP vdd up MFUN vss up
+    tap
     ut MFUBP vdd upb MFUBN vss upb
     tap
 }
@@ -360,12 +364,15 @@ set gates {
     tap
 }
 
-# The delay chain and the cal latch keeper share the row below the gates
+# The gates stand between the up and down paths, so that the nets of the
+# detect and reset gates reach both at the same length. The delay chain and
+# the cal latch keeper, which switch only in calibration, share the row at
+# the bottom.
 set rows [list \
     up    pmos nmos $up_path \
     mid   pmos nmos $gates \
-    chain chain chain {} \
-    down  nmos pmos [mirrored $up_path]]
+    down  nmos pmos [mirrored $up_path] \
+    chain chain chain {}]
 set inputs {refi fb cal pump_en pfd_clr}
 set outputs {up upb dn dnb}
 set ports [concat $inputs $outputs vdd vss]
