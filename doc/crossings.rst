@@ -471,9 +471,10 @@ PFD down pulse wider than t_rst
    loads of the pump's switch lines.
 
 The PFD's input stage and flip-flop stages were changed after these runs
-(commits 63f0828 and e920529), and fb now reaches the PFD through a copy of
-refbuf, as in the loop, where the deck used a logic_buf. The deck was run
-again at the four crossings on the working tree of 81fbce5 with::
+(commits 63f0828 and e920529), fb now reaches the PFD through a copy of
+refbuf, as in the loop, where the deck used a logic_buf, and the output
+drivers were resized (ea9e410). The deck was run again at the four
+crossings on ea9e410 with::
 
    signoff sim -j 4 --out build/signoff/crossings-pfd signoff/crossings.toml pfd_timing
 
@@ -486,31 +487,34 @@ again at the four crossings on the working tree of 81fbce5 with::
      - t_w
      - Skew
    * - ``ss_cold``
-     - 221.8 ps
-     - 282.8 ps
-     - 4.68 ns
-     - -2.99 ps
+     - 254.4 ps
+     - 312.7 ps
+     - 4.72 ns
+     - -2.90 ps
    * - ``ff_hot_1v62``
-     - 187.0 ps
-     - 267.2 ps
-     - 4.34 ns
-     - -2.99 ps
+     - 218.1 ps
+     - 293.7 ps
+     - 4.37 ns
+     - -3.00 ps
    * - ``ss_rc_low``
-     - 211.8 ps
-     - 264.9 ps
-     - 4.01 ns
-     - -2.25 ps
+     - 236.2 ps
+     - 291.6 ps
+     - 4.03 ns
+     - -2.38 ps
    * - ``ff_rc_high``
-     - 155.4 ps
-     - 208.8 ps
-     - 4.36 ns
-     - -2.18 ps
+     - 176.9 ps
+     - 230.2 ps
+     - 4.38 ns
+     - -2.29 ps
 
-The skew misses its 1.5 ps budget at every crossing and the down pulse
-exceeds 250 ps at three of them, so both failures stand. This deck drives
-refbuf with a pulse rather than the bench's sine. In ``calpath``, which uses
-the sine and centres its sweep, the offset over 10 samples at each sign-off
-corner is within 10 ps (README, Results).
+The skew misses its 1.5 ps budget at every crossing, the down pulse exceeds
+250 ps at three of them and the up pulse at ``ss_cold``, so these failures
+stand. The resized drivers make the falling edges of up and dn slower, which
+widens both pulses at mid-supply. This deck drives refbuf with a pulse
+rather than the bench's sine. In ``calpath``, which uses the sine and
+centres its sweep, the offset over 10 samples at each sign-off corner is
+within 10 ps, on the schematics and on the drawn PFD, pump and DAC (README,
+Results).
 
 Findings
 --------

@@ -704,8 +704,92 @@ Counter's output stage gave fb a slow edge
     t_rst to 213, 168 and 141 ps, below the 150 ps end of its budget at
     ff_hot, so the buffer keeps two stages. On the drawn PFD, pump and DAC
     the slow edge had hidden most of the extracted fixed charge at tt: with
-    fb through refbuf the offset there is +13.7 to +25.2 ps over 10 samples
-    (``signoff/pending``, ``extracted_fixed_charge``). The whole circuit
+    fb through refbuf the offset there was +13.7 to +25.2 ps over 10 samples
+    (next entry). The whole circuit
     with the drawn PFD, pump and DAC locks at ss_cold in 482.5 ns, and from
     the schematics in 670.1 ns. The drawn-block runs used a copy of
     ``signoff/devsyn.toml`` with ``[[cell]]`` entries for pfd and cp added.
+
+Drawn pump and PFD left a charge that calibration does not see
+    With the drawn PFD, pump and DAC and fb through the copy of refbuf,
+    ``calpath`` gave +21.0 ps at tt without mismatch against +0.04 ps on
+    the schematics (q_norm -12.4 fC, scratch ``signoff sim`` runs on
+    c05d505 with a copy of ``signoff/devsyn.toml`` that had ``[[cell]]``
+    entries for pfd and cp).
+
+    Cause in the pump. A scratch deck drove the pump alone with ideal,
+    complementary gate edges of 60 ps, the outputs held at 0.8 V. The
+    extracted pump left -11.9 fC per up-and-down pulse that did not scale
+    with the width, against -0.5 fC on its schematic. Removing all the
+    capacitors that touch up, upb, dn or dnb from the extracted netlist gave
+    -0.9 fC, and removing only three of them gave -0.04 fC: up beside vgc
+    (2.46 fF), dnb beside dacin (3.32 fF) and upb onto dacin (1.63 fF). Each
+    gate edge kicks a bias net of high impedance. That net then recovers
+    over nanoseconds and moves charge through the cascode, whichever switch
+    is on. The gate track of up ran next to vgc's in the cascode row, and
+    the column of dnb stood next to the column of dacin. In ``cp.tcl`` the
+    switch-gate tracks now come first, next to the devices, with the row's
+    supply track beside them. Their columns sit between the two supply
+    columns, with an empty slot between up and upb and between dnb and dn.
+    The pump alone then gives -0.49 fC, and no switch gate couples more than
+    0.22 fF onto a bias net (upb onto vbpc).
+
+    Cause in the PFD. With the pump mended, the drawn blocks gave +5.5,
+    -5.3 and +3.6 ps at tt, ss_cold and ff_hot without mismatch. On the
+    layout of attempt 2 below, removing every wiring capacitor of the
+    extracted PFD gave +2.6, +1.7 and -2.5 ps, and removing only the
+    couplings between signal nets gave +7.0, +5.5 and +1.3 ps. So the PFD's
+    wiring, which slows its edges by 1.5 to 2.3 times, moves the balance of
+    the up and down pulses at the pump's switches differently at each
+    corner. The drivers had been balanced on the schematic alone. On that
+    layout the up output rose in 119 ps (20 to 80%) at tt and 169 ps at
+    ss_cold, against 52 and 74 ps on the schematic.
+
+    Attempts, each run at tt, ss_cold and ff_hot without mismatch
+    (scratch ``signoff sim`` runs, 10 samples where given):
+
+    1. Pump mended, PFD as drawn: +5.5, -5.3 and +3.6 ps.
+    2. PFD gate row moved between the up and down paths, delay chain at the
+       bottom (qd 18.7 to 14.8 fF): +4.1, -7.5 and +2.5 ps. At ss_cold, 8
+       samples gave -5.0 to -12.4 ps.
+    3. Output drivers rebalanced on both views at once. The offsets of
+       both views at three corners were taken from finite differences of
+       six driver scales, each by 1.3, applied to the netlists. One
+       regularised least-squares step gave up 12/7.8, up pre-drivers 4.4/2.2
+       and 1.3/2.6, down 36/4.4 (from 8/9, 5/2.5, 1.5/3 and 20/6). Two
+       taps were added for the latch-up rule. Drawn: +0.3, -4.7 and -1.3 ps.
+       Schematic: +0.04, +1.9 and -1.1 ps. At ss_cold the drawn blocks gave
+       -1.6 to -13.7 ps over 9 samples. A second step from new finite
+       differences made things worse at ff_hot (-11 and -16 ps), because
+       the offset is far from linear in the driver sizes, so it was not
+       taken.
+    4. Complementary pump columns parted by the empty slot (up-upb 9.7 to
+       5.8 fF): +1.7, -3.3 and -0.4 ps. Over 10 samples: -0.5 to -16.6 ps
+       at ss_cold and -10.5 to +4.4 ps at ff_hot.
+    5. PFD devices 0.7 um apart, with a column pitch of 0.9 um (from 1.0 and
+       1.2 um), 81.0 by 95.9 um: +3.4, -0.9 and +0.5 ps. Over 10 samples:
+       -2.3 to +8.1 ps at tt, -5.1 to +3.3 ps at ss_cold and -7.8 to
+       +4.2 ps at ff_hot, within 10 ps at every corner and sample. The
+       schematics gave -4.7 to +5.1, -2.1 to +8.3 and -7.2 to +0.9 ps.
+
+    The last state is ea9e410. ``signoff/drawn.toml`` now judges the offset
+    row on the drawn PFD, pump and DAC, and ``make check`` runs it. The
+    whole circuit on the drawn PFD, pump and DAC locks at ss_cold in
+    670.1 ns with a start offset of 0.1076% (scratch ``pll`` run on
+    ea9e410).
+
+    What it costs. Where the offset balance now sits, the mismatch spread
+    is larger on the drawn blocks than on the schematics, with a sigma of
+    3.2 to 4.1 ps against 2.6 to 3.2 ps. The margin is 1.9 ps at tt. The
+    slower falling edges of the new drivers widen the pulses at
+    mid-supply. On the schematic PFD, t_rst in ``pfd_layout_timing.sp`` is
+    206.7, 253.9 and 180.8 ps, against 184.3, 221.3 and 160.7 ps before, so
+    it goes past the 250 ps end of its budget at ss_cold. The drawn PFD's
+    t_rst, 363.3, 461.9 and 306.4 ps, stays pending with the compact
+    layout that would shorten it. The whole circuit on the schematics locks
+    in 795.6, 701.3 and 733.2 ns at tt, ss_cold and ff_hot, against 608.1,
+    670.1 and 545.8 ns before (CI runs of 4857f7f and 53b143d). The first
+    error after calibration is now 333, 605 and 135 ps, where it was -64 ps
+    at tt before. That slowing was not studied further. The CI run of
+    4857f7f gave the drawn-block figures of attempt 5 again over the same
+    samples.

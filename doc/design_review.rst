@@ -297,3 +297,9 @@ Review of the changed plan
      - serious
      - fb passes through a copy of refbuf.
      - ``static_phase_offset`` row, fb from div23_first's output stage.
+   * - DR-27
+     - Switch-gate wires coupled onto pump bias nets and the drawn PFD's slow
+       edges gave +21 ps at tt on the drawn blocks.
+     - serious
+     - Pump gate wiring shielded; PFD drivers rebalanced on both views.
+     - ``static_phase_offset`` in ``signoff/drawn.toml``.

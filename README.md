@@ -15,17 +15,18 @@ Its main figure is the static phase offset after an on-chip calibration of the p
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone with an empty HOME, of commit 53b143d. `signoff run signoff/devsyn.toml` ended SIGNOFF OPEN, and the configurations of the drawn blocks ended SIGNOFF PASS (cp, trim_dac) and SIGNOFF OPEN (pfd). The whole CI took 12.6 minutes on 8 cores and 60.1 CPU-minutes (GNU time, user and system). This machine is faster than the one of the earlier runs, where the same CI took 33 to 39 minutes and 165 to 183 CPU-minutes, so CPU times from different machines do not compare. The trim DAC runs from its extracted layout. Every other block runs from its schematic, with estimated loads on the wires between blocks, and the Python model is not built. Rows that are not met are listed in `signoff/pending`.
+The figures below come from `.ci/run` in a clean clone with an empty HOME, of commit 4857f7f. `signoff run signoff/devsyn.toml` ended SIGNOFF OPEN, `signoff run signoff/drawn.toml` ended SIGNOFF PASS, and the configurations of the drawn blocks ended SIGNOFF PASS (cp, trim_dac) and SIGNOFF OPEN (pfd). The whole CI took 21.8 minutes on 8 cores and 123.1 CPU-minutes (GNU time, user and system). The machine of the earlier runs was slower, and there the CI of commits before `signoff/drawn.toml` took 33 to 39 minutes and 165 to 183 CPU-minutes, so CPU times from different machines do not compare. In `signoff/devsyn.toml` the trim DAC runs from its extracted layout and every other block from its schematic, with estimated loads on the wires between blocks. `signoff/drawn.toml` runs the calibration path with the PFD, the pump and the trim DAC extracted. The Python model is not built. Rows that are not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Static phase offset after calibration, 10 samples | at most 10 ps | 0.07 to 4.96 ps | 0.20 to 5.73 ps | 0.24 to 7.24 ps | transistors (schematic, extracted DAC) |
-| Pump mismatch after calibration, 0.5 to 1.1 V, 10 samples | at most 3% | 0.49 to 1.28% | 0.14 to 0.79% | 0.52 to 1.72% | transistors (schematic, extracted DAC) |
-| Pump mismatch before calibration, 10 samples | at most 12% | 0.55 to 4.80% | 0.60 to 5.30% | 0.32 to 5.18% | transistors (schematic, extracted DAC) |
+| Static phase offset after calibration, 10 samples | at most 10 ps | 0.50 to 8.11 ps | 0.43 to 5.09 ps | 0.77 to 7.81 ps | transistors (extracted PFD, pump and DAC; `signoff/drawn.toml`) |
+| Static phase offset after calibration, 10 samples | at most 10 ps | 0.02 to 5.09 ps | 0.22 to 8.32 ps | 0.41 to 7.18 ps | transistors (schematic, extracted DAC) |
+| Pump mismatch after calibration, 0.5 to 1.1 V, 10 samples | at most 3% | 0.27 to 1.18% | 0.10 to 0.79% | 0.64 to 2.07% | transistors (schematic, extracted DAC) |
+| Pump mismatch before calibration, 10 samples | at most 12% | 0.60 to 4.86% | 0.66 to 5.37% | 0.21 to 5.16% | transistors (schematic, extracted DAC) |
 | Calibration length | at most 15 cycles | 15 | 15 | 15 | transistors (schematic, extracted DAC) |
-| Lock within 50 ps after calibration | at most 1000 ns | 608.1 ns | 670.1 ns | 545.8 ns | transistors (schematic, extracted DAC) |
-| VCO offset when the loop closes | at least 0.1% | 0.1160% | 0.1112% | 0.1206% | transistors (schematic, extracted DAC) |
-| Supply current while locked | at most 8 mA | 5.52 mA | | | transistors (schematic, extracted DAC) |
+| Lock within 50 ps after calibration | at most 1000 ns | 795.6 ns | 701.3 ns | 733.2 ns | transistors (schematic, extracted DAC) |
+| VCO offset when the loop closes | at least 0.1% | 0.1187% | 0.1121% | 0.1282% | transistors (schematic, extracted DAC) |
+| Supply current while locked | at most 8 mA | 5.53 mA | | | transistors (schematic, extracted DAC) |
 | Pump bias start-up, 5 samples | at most 100 ns | 57.6 to 59.8 ns | 62.4 to 64.0 ns | 52.9 to 54.6 ns | schematic, extracted DAC |
 | VCO lowest frequency | at most 1700 MHz | 1663.9 | 1631.9 | 1659.9 | schematic |
 | VCO highest frequency | at least 1900 MHz | 2009.6 | 2038.7 | 1929.7 | schematic |
@@ -37,47 +38,48 @@ The figures below come from `.ci/run` in a clean clone with an empty HOME, of co
 | Routed logic: violations, setup and hold slack at slow and fast Liberty | 0, at least 0 | 0; 6.37, 0.73, 8.36, 0.10 ns | | | OpenROAD flow |
 | Phase margin, reference spur, model agreement | 50 deg, -55 dBc, 3 ps | not built | | | model |
 
-The calibration-path bench also prints t_rst, which spreads 175 to 191 ps at tt, 219 to 233 ps at ss_cold and 152 to 165 ps at ff_hot over the same samples, within the 150 to 250 ps of its budget. On the drawn PFD it is 288 to 430 ps (`signoff/pfd.toml`, pending).
+The calibration-path bench also prints t_rst. On the schematics it spreads 199 to 215 ps at tt, 252 to 266 ps at ss_cold and 174 to 187 ps at ff_hot over the same samples, so it is past the 250 ps end of its budget at ss_cold, because the output drivers that balance the offset on both views have slow falling edges. On the drawn PFD it is 346 to 468 ps in `signoff/drawn.toml`, and 306 to 462 ps in `signoff/pfd.toml` (pending).
 
 ### CPU time
 
 | Bench | Runs in `signoff run` | CPU per run | Source |
 |---|---|---|---|
-| `pll` | 3 | 6.5, 6.2 and 7.0 min for the whole-circuit transient at tt, ss_cold and ff_hot, plus about 0.8 min of tuning runs | the bench's `transient_cpu_min` in the CI run above; the tuning decks of its tt run, run again alone under `time` |
-| `calpath` | 30 | 0.82 to 1.04 min; 27.3 min in all | the bench's `cpu_min` in the CI run above |
-| `vco` | 3 | 1.1 min | `signoff sim --samples 0` of the bench at tt and ss_cold in the CI run's tree under `time`, ten such runs at once on 8 cores |
+| `pll` | 3 | 8.4, 7.7 and 8.1 min for the whole-circuit transient at tt, ss_cold and ff_hot, plus about 0.8 min of tuning runs | the bench's `transient_cpu_min` in the CI run above; the tuning decks of its tt run, run alone under `time` in the CI tree of 53b143d |
+| `calpath` in `signoff/devsyn.toml` | 30 | 0.86 to 1.24 min; 30.8 min in all | the bench's `cpu_min` in the CI run above |
+| `calpath` in `signoff/drawn.toml` | 30 | 1.51 to 1.93 min; 51.5 min in all | the bench's `cpu_min` in the CI run above |
+| `vco` | 3 | 1.1 min | `signoff sim --samples 0` of the bench at tt and ss_cold in the CI tree of 53b143d under `time`, ten such runs at once on 8 cores; the bench has not changed since |
 | `vco_startup` | 3 | 0.5 min | as for `vco` |
 | `regulator` | 3 | 4 to 5 s | as for `vco` |
 | `buffer` | 9 | about 2 s | as for `vco`, three runs in 5 to 6 s |
 | `bias_startup` | 15 | about 2.5 s | as for `vco`, without mismatch |
-| `logic`, `flow` | 1 each | the rest, about 4 min with the build | the CI run's total less the above |
-| `signoff/cp.toml`, `signoff/pfd.toml`, `signoff/trim_dac.toml` | 1 each | under half a minute each | the CI run's log (13, 21 and 4 s of simulation) |
+| `logic`, `flow` | 1 each | the rest, about 7 min with the build and the extraction of the drawn blocks | the CI run's total less the above |
+| `signoff/cp.toml`, `signoff/pfd.toml`, `signoff/trim_dac.toml` | 1 each | under half a minute each | the CI run's log (14, 28 and 5 s of simulation) |
 
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make typ` | Runs the whole synthesizer on transistors at the typical corner: power-up, calibration, then lock, and prints the figures. |
-| `make check` | Runs the tests and then the whole sign-off, `signoff run signoff/devsyn.toml`. |
+| `make check` | Runs the tests and then the whole sign-off, `signoff run signoff/devsyn.toml`, the offset row on the drawn blocks, `signoff/drawn.toml`, and the configuration of each drawn block. |
 | `make corners` | Runs every transistor bench at every corner without mismatch. |
 | `make mc SEED=1` | Runs the calibration-path bench over the locked number of mismatch samples, drawn from seed `SEED`. |
 | `signoff sim signoff/blocks.toml vco_kvco --corner tt` | Runs one block deck of `benches/blocks/` at one corner, outside the sign-off. |
 | `make logic` | Builds the calibration logic for co-simulation. Its testbench and flow run as the `logic` and `flow` benches. |
 | `make layout` | Draws every block of `layout/` with Magic, one Tcl script a block, into `build/layout/`. |
 | `make layout-pictures` | Renders each drawn block into `doc/CELL_layout.png` with KLayout (`layout/png.py`). The pictures in `doc/` are generated this way. |
-| `signoff run signoff/cp.toml` | Checks one drawn block: DRC, LVS, extraction and its own row on the extracted netlist. `make check` runs the configuration of every drawn block after the whole sign-off. |
+| `signoff run signoff/cp.toml` | Checks one drawn block: DRC, LVS, extraction and its own row on the extracted netlist. |
 
 The figures above come from the sign-off command `signoff`, which is a tool this project needs: it runs the project's benches at the corners and samples of the locked specification and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
 
 ## Drawn blocks
 
-Three blocks are drawn in Magic from the kit's own device generators and wired by hand. Each has its own configuration of kind analog, with one row judged on its extracted netlist. Only the trim DAC's extracted netlist replaces its schematic in `signoff/devsyn.toml` so far. The pump's extracted netlist moves the fixed charge that calibration does not see, and with the drawn PFD and pump the offset row fails at every corner, ff_hot included. The drawn PFD's wiring also doubles its reset width, so both still run from their schematics there (`signoff/pending`).
+Three blocks are drawn in Magic from the kit's own device generators and wired by hand. Each has its own configuration of kind analog, with one row judged on its extracted netlist. `signoff/drawn.toml` runs the calibration-path bench with the PFD, the pump and the trim DAC all extracted and judges the static phase offset row on them, at every corner over 10 samples. In `signoff/devsyn.toml` only the trim DAC's extracted netlist replaces its schematic so far: the drawn PFD's wiring puts its reset width outside the budget, so the PFD and the pump still run from their schematics there (`signoff/pending`).
 
 | Block | Configuration | Area | Wiring | Own row | Layout |
 |---|---|---|---|---|---|
 | trim_dac | `signoff/trim_dac.toml` | 1030 µm² | 121 fF | worst step error over every code, at most 0.5 LSB over 20 samples (0.287 LSB worst) | `doc/trim_dac_layout.png` |
-| cp | `signoff/cp.toml` | 14,659 µm² | 1526 fF | change of up − down between a lock voltage and 0.5 or 1.1 V, at most 1.5% of Icp (0.33% worst) | `doc/cp_layout.png` |
-| pfd | `signoff/pfd.toml` | 8022 µm² | 799 fF | t_rst 150 to 250 ps (pending) | `doc/pfd_layout.png` |
+| cp | `signoff/cp.toml` | 14,979 µm² | 1518 fF | change of up − down between a lock voltage and 0.5 or 1.1 V, at most 1.5% of Icp (0.33% worst) | `doc/cp_layout.png` |
+| pfd | `signoff/pfd.toml` | 7765 µm² | 813 fF | t_rst 150 to 250 ps (pending) | `doc/pfd_layout.png` |
 
 `signoff/cp.toml` also holds a planted layout fault (`tests/cases/cp_switch_drain.patch`, a steering switch wired to the wrong node), which LVS must catch.
 
