@@ -251,6 +251,15 @@ set first_tracks {su sd out dummy}
 set switch_gates {up upb dnb dn}
 set first_columns {out dummy vdd up - upb dnb - dn vss}
 
+# The nets of first that are in nets, in first's order, then the rest of nets
+proc put_first {first nets} {
+    set result [lmap net $first {expr {[lsearch $nets $net] >= 0 ? $net : [continue]}}]
+    foreach net $nets {
+        if {[lsearch $result $net] < 0} {lappend result $net}
+    }
+    return $result
+}
+
 # Lay out each row in x and list its tracks
 puts "placing the rows"
 set row_count 0
@@ -288,28 +297,14 @@ foreach {kind place devices} $rows {
             if {[lsearch $side_nets $net] < 0} {lappend side_nets $net}
         }
     }
-    set gates_ordered {}
-    foreach net $switch_gates {
-        if {[lsearch $gate_nets $net] >= 0} {lappend gates_ordered $net}
-    }
-    set supply [expr {$kind eq "pmos" ? "vdd" : "vss"}]
-    if {[llength $gates_ordered] > 0 && [lsearch $gate_nets $supply] >= 0} {
-        lappend gates_ordered $supply
-    }
-    foreach net $gate_nets {
-        if {[lsearch $gates_ordered $net] < 0} {lappend gates_ordered $net}
-    }
-    set gate_nets $gates_ordered
-    set ordered {}
-    foreach net $first_tracks {
-        if {[lsearch $side_nets $net] >= 0} {lappend ordered $net}
-    }
-    foreach net $side_nets {
-        if {[lsearch $ordered $net] < 0} {lappend ordered $net}
+    set switches [lmap net $switch_gates {expr {[lsearch $gate_nets $net] >= 0 ? $net : [continue]}}]
+    if {[llength $switches] > 0} {
+        lappend switches [expr {$kind eq "pmos" ? "vdd" : "vss"}]
     }
     set row($row_count) [dict create kind $kind place $place placed $placed \
         height $height width [expr {$x + [half_span $previous]}] \
-        gate_nets $gate_nets side_nets $ordered]
+        gate_nets [put_first $switches $gate_nets] \
+        side_nets [put_first $first_tracks $side_nets]]
     incr row_count
 }
 
