@@ -712,10 +712,9 @@ Counter's output stage gave fb a slow edge
 
 Drawn pump and PFD left a charge that calibration does not see
     With the drawn PFD, pump and DAC and fb through the copy of refbuf,
-    ``calpath`` gave +21.0 ps at tt without mismatch against +0.04 ps on
-    the schematics (q_norm -12.4 fC, scratch ``signoff sim`` runs on
-    c05d505 with a copy of ``signoff/devsyn.toml`` that had ``[[cell]]``
-    entries for pfd and cp).
+    ``calpath`` gave +21.0 ps at tt and +18.4 ps at ff_hot without
+    mismatch, against +0.04 ps at tt on the schematics (q_norm -12.4 fC at
+    tt; ``signoff sim`` of ``signoff/drawn.toml`` on the blocks of c05d505).
 
     Cause in the pump. A scratch deck drove the pump alone with ideal,
     complementary gate edges of 60 ps, the outputs held at 0.8 V. The
