@@ -11,7 +11,7 @@ import numpy as np
 
 from devsyn import calpath, sim, tuning
 from devsyn.calpath import PERIOD, falling_edge, ref_edge
-from devsyn.waveform import crossings, edge_errors, integral, pulse_widths, read_table, step_level
+from devsyn.waveform import crossings, edge_errors, integral, pulse_widths, read_table, rising_zero, step_level
 
 TARGET_HZ = 56 * sim.REFERENCE_HZ
 VOLTS = (0.5, 0.8, 1.1)
@@ -22,9 +22,17 @@ REQUEST = 40e-9
 CAL_START = 3
 CAL_CYCLES = 15
 OFFSET_FIRST = CAL_START + CAL_CYCLES + 1
-OFFSET_STEPS = (-25e-12, 25e-12)
-CYCLES_PER_STEP = 3
-AFTER_FIRST = OFFSET_FIRST + len(OFFSET_STEPS) * CYCLES_PER_STEP
+# The net charge per cycle bends with the feedback delay (at ff_hot its
+# slope halves over 50 ps), so the offset is the zero between two steps a
+# few ps apart, not a line through steps far apart. The steps rise through
+# twice the offset limit either side of zero delay, after lead-in cycles at
+# the first step.
+OFFSET_STEPS = tuple(step * 1e-12 for step in range(-20, 21, 4))
+OFFSET_LEAD_IN = 1
+SETTLE_PER_STEP = 0
+MEASURED_PER_STEP = 1
+AFTER_FIRST = (OFFSET_FIRST + OFFSET_LEAD_IN
+               + len(OFFSET_STEPS) * (SETTLE_PER_STEP + MEASURED_PER_STEP))
 RESET_CYCLE = AFTER_FIRST + 2 * len(VOLTS)
 BEFORE_FIRST = RESET_CYCLE + 3
 LAST_CYCLE = BEFORE_FIRST + 2 * len(VOLTS)
@@ -36,9 +44,8 @@ BASELINE_BEFORE = (-6e-9, -1e-9)
 BASELINE_AFTER = (PULSE + 3e-9, PULSE + 8e-9)
 VOLTAGE_STEP = PULSE + 10e-9
 
-# input probe
-PROBE_FB_EDGE = 20e-9
-PROBE_STOP = 26e-9
+# input probe: the reference and fb edges of its last cycle are timed
+PROBE_CYCLES = 4
 
 
 def input_lead(corner, vlock):
@@ -47,27 +54,33 @@ def input_lead(corner, vlock):
     The lead is timed in a short run of the calibration-path deck itself,
     because a deck with its elements in another order gives refbuf another
     mismatch draw, and on the 32 MHz sine refbuf's delay spreads with a
-    sigma of about 74 ps. An offset sweep that misses zero delay by that much
-    extrapolates the charge far outside its linear range.
+    sigma of about 74 ps. The probe runs a few cycles with the logic out of
+    reset and times the last, at the offset cycles' tolerance: refbuf's
+    first edge after the operating point comes about 11 ps later than its
+    steady edges at ff_hot, which would move the offset steps off zero delay.
     """
+    last = PROBE_CYCLES - 1
+    stop = ref_edge(last) + 2e-9
     probe = calpath.Plan(
-        hold=[(0.0, vlock), (PROBE_STOP + 1e-9, vlock)],
-        feedback_edges=[PROBE_FB_EDGE],
-        rst_n=[(0.0, 0)],
+        hold=[(0.0, vlock), (stop + 1e-9, vlock)],
+        feedback_edges=[ref_edge(cycle) for cycle in range(PROBE_CYCLES)],
+        rst_n=[(0.0, 0), (RESET_RELEASE, 1)],
         cal_req=[(0.0, 0)],
-        stop=PROBE_STOP,
-        precise=(5e-9, 6e-9),
+        stop=stop,
+        precise=(1e-9, stop - 0.5e-9),
     )
     sim.run(calpath.deck(corner, probe, "probe.txt"), corner.folder, "probe")
     table = read_table(corner.folder / "probe.txt")
     sim.check_span(table, probe.stop, "input probe")
     half = corner.vdd / 2
+    start = ref_edge(last) - 1e-9
     refi_at = crossings(table.time, table["v(refi)"], half, rising=True)
     fb_at = crossings(table.time, table["v(fb)"], half, rising=True)
-    if len(refi_at) < 1 or len(fb_at) < 1:
-        raise sim.SimulationError("the input probe saw no refi or fb edge")
-    refbuf_delay = refi_at[0] - sim.REF_DELAY
-    fb_delay = fb_at[0] - PROBE_FB_EDGE
+    refi_at, fb_at = refi_at[refi_at > start], fb_at[fb_at > start]
+    if len(refi_at) != 1 or len(fb_at) != 1:
+        raise sim.SimulationError(f"the input probe saw {len(refi_at)} refi and {len(fb_at)} fb edges in its last cycle")
+    refbuf_delay = refi_at[0] - ref_edge(last)
+    fb_delay = fb_at[0] - ref_edge(last)
     print(f"refbuf_delay_ps = {refbuf_delay * 1e12:.1f}")
     print(f"fb_delay_ps = {fb_delay * 1e12:.1f}")
     return refbuf_delay - fb_delay
@@ -79,12 +92,18 @@ def plan(vlock, lead):
 
     # offset steps, with every reference edge matched by a divider edge
     offset_cycles = []
-    for index, step in enumerate(OFFSET_STEPS):
-        for n in range(CYCLES_PER_STEP):
-            cycle = OFFSET_FIRST + index * CYCLES_PER_STEP + n
+    cycle = OFFSET_FIRST
+    for _ in range(OFFSET_LEAD_IN):
+        feedback.append(ref_edge(cycle) + lead + OFFSET_STEPS[0])
+        cycle += 1
+    for step in OFFSET_STEPS:
+        measured = []
+        for n in range(SETTLE_PER_STEP + MEASURED_PER_STEP):
             feedback.append(ref_edge(cycle) + lead + step)
-            if n > 0:
-                offset_cycles.append(cycle)
+            if n >= SETTLE_PER_STEP:
+                measured.append(cycle)
+            cycle += 1
+        offset_cycles.append(measured)
 
     # one up-only and one down-only pulse at each voltage, after and before calibration
     hold = [(0.0, vlock)]
@@ -187,25 +206,30 @@ def main():
         raise sim.SimulationError(f"calibration ran {len(cal_rise)} times, ended {len(cal_fall)} times")
     code = calpath.trim_code(table, ref_edge(OFFSET_FIRST), half)
 
-    # net charge into the held control node against the feedback delay
+    # net charge into the held control node against the feedback delay, a
+    # mean over the measured cycles of each step
     delays, charges, resets = [], [], []
-    for cycle in offset_cycles:
-        edge = refi[np.argmin(np.abs(refi - ref_edge(cycle)))]
-        _, error = edge_errors(np.array([edge]), fb)
-        delays.append(error[0])
-        charges.append(integral(table.time, table["i(vhold)"], edge - PERIOD / 2, edge + PERIOD / 2))
-        up = pulse_widths(table.time, table["v(up)"], half, edge - 1e-9, edge + 1e-9)
-        down = pulse_widths(table.time, table["v(dn)"], half, edge - 1e-9, edge + 1e-9)
-        if len(up) != 1 or len(down) != 1:
-            raise sim.SimulationError(f"cycle {cycle}: {len(up)} up and {len(down)} down pulses")
-        resets.append(min(up[0], down[0]))
+    for cycles in offset_cycles:
+        step_delays, step_charges = [], []
+        for cycle in cycles:
+            edge = refi[np.argmin(np.abs(refi - ref_edge(cycle)))]
+            _, error = edge_errors(np.array([edge]), fb)
+            step_delays.append(error[0])
+            step_charges.append(integral(table.time, table["i(vhold)"], edge - PERIOD / 2, edge + PERIOD / 2))
+            up = pulse_widths(table.time, table["v(up)"], half, edge - 1e-9, edge + 1e-9)
+            down = pulse_widths(table.time, table["v(dn)"], half, edge - 1e-9, edge + 1e-9)
+            if len(up) != 1 or len(down) != 1:
+                raise sim.SimulationError(f"cycle {cycle}: {len(up)} up and {len(down)} down pulses")
+            resets.append(min(up[0], down[0]))
+        delays.append(np.mean(step_delays))
+        charges.append(np.mean(step_charges))
     delays, charges = np.array(delays), np.array(charges)
-    if np.ptp(delays) < 20e-12:
-        raise sim.SimulationError(f"feedback delays span only {np.ptp(delays) * 1e12:.1f} ps")
-    slope, intercept = np.polyfit(delays, charges, 1)
-    if slope <= 0:
-        raise sim.SimulationError(f"charge falls as feedback lags ({slope:.3g} C/s)")
-    offset = -intercept / slope
+    for delay, charge in zip(delays, charges):
+        print(f"step {delay * 1e12:+7.2f} ps: {charge * 1e15:+8.3f} fC")
+    offset, slope = rising_zero(delays, charges)
+    # the straight line through the outermost steps, which the bend moves
+    line_slope = (charges[-1] - charges[0]) / (delays[-1] - delays[0])
+    line_offset = delays[0] - charges[0] / line_slope
     t_rst = float(np.mean(resets))
 
     # charge per calibration cycle at the final trim, from the five decisions
@@ -231,11 +255,11 @@ def main():
     print(f"lead_ps = {lead * 1e12:.1f}")
     print(f"trim_code = {code:g}")
     print(f"gain_ua = {slope * 1e6:.2f}")
-    print(f"residual_fc = {np.std(charges - np.polyval([slope, intercept], delays)) * 1e15:.3f}")
     print(f"offset_signed_ps = {offset * 1e12:.3f}")
+    print(f"line_offset_ps = {line_offset * 1e12:.3f}")
     print(f"offset_ps = {abs(offset) * 1e12:.3f}")
     print(f"t_rst_ps = {t_rst * 1e12:.1f}")
-    print(f"q_norm_fc = {intercept * 1e15:.3f}")
+    print(f"q_norm_fc = {np.interp(0.0, delays, charges) * 1e15:.3f}")
     print(f"q_cal_fc = {q_cal * 1e15:.3f}")
     print(f"lsb_charge_fc = {-fit[0] * 1e15:.3f}")
     print(f"before_pct = {worst['before']:.3f}")

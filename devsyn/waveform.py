@@ -170,3 +170,28 @@ def pulse_widths(time: np.ndarray, signal: np.ndarray, level: float, start: floa
             raise WaveformError(f"the pulse rising at {rise:g} s never falls")
         widths.append(later[0] - rise)
     return np.array(widths)
+
+
+def rising_zero(x: np.ndarray, y: np.ndarray) -> tuple[float, float]:
+    """Where y rises through zero, by a straight line through the two points that bracket it.
+
+    The points are taken in order of x, and y must rise from each to the
+    next, so that the zero is one and lies between two neighbours. Returns
+    that x and the slope between the two neighbours. A curve that bends
+    keeps its zero, because only the bracketing pair is used; the closer
+    the points, the smaller the error of the line between them.
+    """
+    order = np.argsort(x)
+    x, y = np.asarray(x, dtype=float)[order], np.asarray(y, dtype=float)[order]
+    if len(x) < 2:
+        raise WaveformError("a zero needs at least two points")
+    if np.any(np.diff(x) <= 0):
+        raise WaveformError("two points share an x")
+    if np.any(np.diff(y) <= 0):
+        raise WaveformError("y does not rise from each point to the next")
+    if not y[0] <= 0 <= y[-1]:
+        raise WaveformError(f"y does not cross zero between x = {x[0]:g} and {x[-1]:g}")
+    right = max(int(np.searchsorted(y, 0.0)), 1)
+    left = right - 1
+    slope = (y[right] - y[left]) / (x[right] - x[left])
+    return float(x[left] - y[left] / slope), float(slope)

@@ -99,9 +99,9 @@ set sizes {
     MTDP   pfet_01v8     4    0.15
     MTDN   nfet_01v8     2    0.15
     MFDP   pfet_01v8     36   0.15
-    MFDN   nfet_01v8     4.4  0.15
+    MFDN   nfet_01v8     8.7  0.15
     MFDBP  pfet_01v8     36   0.15
-    MFDBN  nfet_01v8     4.4  0.15
+    MFDBN  nfet_01v8     8.7  0.15
 
     MDP1   pfet_01v8     3    0.15
     MDP2   pfet_01v8     3    0.15

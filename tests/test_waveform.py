@@ -16,6 +16,7 @@ from devsyn.waveform import (
     integral,
     pulse_widths,
     read_table,
+    rising_zero,
     settle_time,
     step_level,
 )
@@ -140,3 +141,48 @@ def test_pulse_widths_fails_on_an_open_pulse():
     signal = np.array([0.0, 0.0, 1.8, 1.8])
     with pytest.raises(WaveformError, match="never falls"):
         pulse_widths(time, signal, 0.9, 0.0, 2e-9)
+
+
+def bent_charge(delay):
+    """Net charge per cycle against the feedback delay, bending like a pump's at ff_hot.
+
+    Zero at -4.5 ps, with a slope of 0.78 fC/ps at -27 ps and 0.35 fC/ps at
+    +18 ps.
+    """
+    return 31e-15 * (1 - np.exp(-(delay + 4.5e-12) / 56e-12))
+
+
+def test_line_over_wide_steps_misses_a_bent_zero():
+    # the straight line through steps 25 ps either side reads several ps high
+    delays = np.array([-25e-12, 25e-12])
+    slope, intercept = np.polyfit(delays, bent_charge(delays), 1)
+    assert -intercept / slope - (-4.5e-12) > 4e-12
+
+
+def test_rising_zero_of_a_bent_curve_from_close_steps():
+    delays = np.arange(-20, 21, 4) * 1e-12
+    zero, slope = rising_zero(delays, bent_charge(delays))
+    assert zero == pytest.approx(-4.5e-12, abs=0.05e-12)
+    assert slope == pytest.approx(31e-15 / 56e-12, rel=0.05)
+
+
+def test_rising_zero_takes_points_in_any_order():
+    delays = np.array([8e-12, -4e-12, 0.0, 4e-12, -8e-12])
+    zero, _ = rising_zero(delays, 2.0 * (delays - 1e-12))
+    assert zero == pytest.approx(1e-12, abs=1e-18)
+
+
+def test_rising_zero_at_a_point():
+    zero, _ = rising_zero(np.array([-4.0, 0.0, 4.0]), np.array([-1.0, 0.0, 1.0]))
+    assert zero == 0.0
+
+
+def test_rising_zero_outside_the_points_fails():
+    delays = np.arange(-20, 21, 4) * 1e-12
+    with pytest.raises(WaveformError, match="does not cross zero"):
+        rising_zero(delays, bent_charge(delays - 30e-12))
+
+
+def test_rising_zero_of_a_curve_that_turns_back_fails():
+    with pytest.raises(WaveformError, match="does not rise"):
+        rising_zero(np.array([-8.0, -4.0, 0.0, 4.0]), np.array([-2.0, 1.0, -1.0, 2.0]))
