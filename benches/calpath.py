@@ -23,11 +23,14 @@ CAL_START = 3
 CAL_CYCLES = 15
 OFFSET_FIRST = CAL_START + CAL_CYCLES + 1
 # The net charge per cycle bends with the feedback delay (at ff_hot its
-# slope halves over 50 ps), so the offset is the zero between two steps a
-# few ps apart, not a line through steps far apart. The steps rise through
-# twice the offset limit either side of zero delay, after lead-in cycles at
+# slope falls by about a third over 40 ps), so the offset is the zero
+# between the two steps that bracket it, not a line through steps far apart.
+# The steps are 4 ps apart across the offset limit, where the line between
+# two of them misses the zero by a few hundredths of a ps, and reach 20 ps
+# either side so that a zero beyond the limit is still found. Every offset cycle runs at
+# the tight tolerance, so each step is one cycle, after lead-in cycles at
 # the first step.
-OFFSET_STEPS = tuple(step * 1e-12 for step in range(-20, 21, 4))
+OFFSET_STEPS = tuple(step * 1e-12 for step in (-20, -10, -6, -2, 2, 6, 10, 20))
 OFFSET_LEAD_IN = 1
 SETTLE_PER_STEP = 0
 MEASURED_PER_STEP = 1

@@ -159,11 +159,20 @@ def test_line_over_wide_steps_misses_a_bent_zero():
     assert -intercept / slope - (-4.5e-12) > 4e-12
 
 
+# fb steps of the calibration-path bench: 4 ps apart across the 10 ps limit
+STEPS = np.array([-20, -10, -6, -2, 2, 6, 10, 20]) * 1e-12
+
+
 def test_rising_zero_of_a_bent_curve_from_close_steps():
-    delays = np.arange(-20, 21, 4) * 1e-12
-    zero, slope = rising_zero(delays, bent_charge(delays))
+    zero, slope = rising_zero(STEPS, bent_charge(STEPS))
     assert zero == pytest.approx(-4.5e-12, abs=0.05e-12)
     assert slope == pytest.approx(31e-15 / 56e-12, rel=0.05)
+
+
+def test_rising_zero_of_a_bent_curve_beyond_the_limit():
+    # a zero at +14.5 ps lies between the steps 10 ps apart
+    zero, _ = rising_zero(STEPS, bent_charge(STEPS - 19e-12))
+    assert zero == pytest.approx(14.5e-12, abs=0.3e-12)
 
 
 def test_rising_zero_takes_points_in_any_order():
@@ -178,9 +187,8 @@ def test_rising_zero_at_a_point():
 
 
 def test_rising_zero_outside_the_points_fails():
-    delays = np.arange(-20, 21, 4) * 1e-12
     with pytest.raises(WaveformError, match="does not cross zero"):
-        rising_zero(delays, bent_charge(delays - 30e-12))
+        rising_zero(STEPS, bent_charge(STEPS - 30e-12))
 
 
 def test_rising_zero_of_a_curve_that_turns_back_fails():
