@@ -473,8 +473,8 @@ PFD down pulse wider than t_rst
 The PFD's input stage and flip-flop stages were changed after these runs
 (commits 63f0828 and e920529), fb now reaches the PFD through a copy of
 refbuf, as in the loop, where the deck used a logic_buf, and the output
-drivers were resized (ea9e410). The deck was run again at the four
-crossings on ea9e410 with::
+drivers were resized (ea9e410, and the down drivers' NMOS again in
+250f277). The deck was run again at the four crossings on 250f277 with::
 
    signoff sim -j 4 --out build/signoff/crossings-pfd signoff/crossings.toml pfd_timing
 
@@ -488,33 +488,33 @@ crossings on ea9e410 with::
      - Skew
    * - ``ss_cold``
      - 254.4 ps
-     - 312.7 ps
+     - 295.4 ps
      - 4.72 ns
-     - -2.90 ps
+     - -2.92 ps
    * - ``ff_hot_1v62``
-     - 218.1 ps
-     - 293.7 ps
+     - 218.3 ps
+     - 276.2 ps
      - 4.37 ns
-     - -3.00 ps
+     - -2.90 ps
    * - ``ss_rc_low``
-     - 236.2 ps
-     - 291.6 ps
+     - 236.4 ps
+     - 273.4 ps
      - 4.03 ns
-     - -2.38 ps
+     - -2.40 ps
    * - ``ff_rc_high``
-     - 176.9 ps
-     - 230.2 ps
+     - 177.0 ps
+     - 215.4 ps
      - 4.38 ns
-     - -2.29 ps
+     - -2.27 ps
 
 The skew misses its 1.5 ps budget at every crossing, the down pulse exceeds
 250 ps at three of them and the up pulse at ``ss_cold``, so these failures
 stand. The resized drivers make the falling edges of up and dn slower, which
 widens both pulses at mid-supply. This deck drives refbuf with a pulse
 rather than the bench's sine. In ``calpath``, which uses the sine and
-centres its sweep, the offset over 10 samples at each sign-off corner is
-within 10 ps, on the schematics and on the drawn PFD, pump and DAC (README,
-Results).
+finds the zero of the charge between fb steps 4 ps apart, the offset over
+10 samples at each sign-off corner is within 10 ps, on the schematics and
+on the drawn PFD, pump and DAC (README, Results).
 
 Findings
 --------

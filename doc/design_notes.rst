@@ -792,3 +792,83 @@ Drawn pump and PFD left a charge that calibration does not see
     at tt before. That slowing was not studied further. The CI run of
     4857f7f gave the drawn-block figures of attempt 5 again over the same
     samples.
+
+Offset read from a straight line through fb steps far apart
+    Up to ea9e410, ``calpath`` took the offset as the zero of a straight
+    line through the net charge per cycle at fb steps 25 ps either side of
+    zero delay. The charge bends with the delay, and the loop locks where
+    the charge itself is zero. On the schematics at ff_hot (sample 2 of the
+    CI run of 250f277) the slope is
+    0.70 fC/ps over the lowest two of steps from -20 to +20 ps and
+    0.51 fC/ps over the highest two. The bench's input probe also timed
+    refbuf's first edge after the operating point, which at ff_hot comes
+    about 11 ps after its steady edges, so the steps sat up to 11 ps off
+    zero delay. On the drawn PFD, pump and DAC at ff_hot without mismatch
+    the old reading gave +0.45 ps and the zero of the charge is at
+    -3.44 ps (scratch runs on the blocks of ea9e410).
+
+    The bench now takes the zero between the two fb steps that bracket it
+    (``rising_zero``, tested on a bent curve on which a line through
+    +-25 ps misses by more than 4 ps), one cycle a step; one settling and
+    two measured cycles a step gave the same zero within 0.01 ps. The probe
+    runs four cycles with the logic out of reset and times the last. The
+    bench prints the line through the outermost steps as
+    ``line_offset_ps``. With eleven steps 4 ps apart from -20 to +20 ps
+    (250f277), ``calpath`` took 2.29 to 3.67 CPU-minutes a run on the drawn
+    blocks and 1.36 to 1.99 on the schematics, against 1.51 to 1.93 and
+    0.86 to 1.24 before, and the whole CI 181.3 CPU-minutes against the
+    budget of 180 (CI runs of 250f277 and 4857f7f). Every other step of
+    those 60 runs, 8 ps apart, moved the zeros by at most 0.15 ps, and the
+    error of the line between neighbours falls as the square of their
+    spacing. The steps are now -20, -10, -6, -2, +2, +6, +10 and +20 ps,
+    4 ps apart across the limit (c38ab2d).
+
+    With this reading the drivers of ea9e410 gave, over 10 samples, -4.19
+    to +5.75, -5.44 to +2.91 and -10.28 to -0.05 ps at tt, ss_cold and
+    ff_hot on the drawn blocks, and -8.17 to +1.83, -2.48 to +7.34 and
+    -10.83 to -2.79 ps on the schematics. One sample of each view missed
+    10 ps at ff_hot (scratch ``signoff run`` of ``signoff/drawn.toml`` and
+    ``signoff sim`` of ``calpath``). The drivers had been balanced from
+    finite differences of the line's figure (entry above, attempt 3).
+
+    Finite differences of the new figure, each driver pair scaled by 1.3 on
+    the netlists without mismatch, in ps at tt, ss_cold and ff_hot, drawn
+    then schematic:
+
+    =================== ======================= =======================
+    Devices scaled      Drawn                   Schematic
+    =================== ======================= =======================
+    MFUP, MFUBP         +0.94, +3.10, +0.87     +0.95, +5.15, +0.21
+    MFUN, MFUBN         -1.39, -4.60, -0.19     -0.35, -2.93, +1.26
+    MFDP, MFDBP         -1.15, +0.93, -7.62     -3.91, -3.32, -7.29
+    MFDN, MFDBN         +0.06, -0.73, +2.50     +0.91, +0.13, +1.66
+    =================== ======================= =======================
+
+    The pre-driver inverters and transmission gates (MCU, MCD, MTU, MTD)
+    moved ss_cold on the drawn blocks by 12 to 18 ps, or out of the steps.
+    Only the down drivers' NMOS raises ff_hot on both views with small moves
+    at the other corners. Without mismatch the bases were +1.31, -1.07 and
+    -3.44 ps drawn and -3.65, +1.14 and -6.42 ps schematic. With that NMOS
+    scaled by 1.6 the netlists gave +1.23, -2.47, +1.10 and -2.61, +1.11,
+    -4.02 ps, and scaled by 2.0 they gave +0.95, -3.42, +2.63 and -2.91,
+    +0.63, -3.32 ps, which puts ff_hot nearest zero on both views.
+
+    Attempt 1. MFDN and MFDBN from 4.4 to 8.7 um on the schematic and the
+    layout, three fingers of 2.9 um in the same place; the PFD stays 81.02
+    by 95.90 um with DRC and LVS clean. With the eleven steps the drawn
+    blocks gave -4.43 to +7.89, -8.83 to +6.19 and -3.17 to +5.38 ps at
+    tt, ss_cold and ff_hot over 10 samples, and the schematics -6.81 to
+    +2.17, -2.98 to +6.73 and -7.47 to +0.08 ps (CI run of 250f277). With
+    the eight steps they give -4.37 to +7.90, -8.92 to +6.36 and -3.21 to
+    +5.47 ps drawn and -6.76 to +2.11, -2.95 to +6.73 and -7.46 to
+    +0.12 ps schematic (CI run of c38ab2d), within 10 ps at every corner
+    and sample.
+
+    What it costs. The drawn blocks keep 1.08 ps of margin at ss_cold. The
+    stronger down drivers pull dn low sooner, so the down pulse at the
+    crossings narrows from 312.7 to 295.4 ps at ss_cold, while t_rst moves
+    by under 0.2 ps on both views. The whole circuit on the schematics locks
+    in 608.1, 482.5 and 702.0 ns at tt, ss_cold and ff_hot (CI run of
+    c38ab2d). ``calpath`` now takes 1.67 to 2.27 CPU-minutes a run on the
+    drawn blocks and 1.10 to 1.82 on the schematics, and the whole CI 139.1
+    CPU-minutes (same run).

@@ -303,3 +303,9 @@ Review of the changed plan
      - serious
      - Pump gate wiring shielded; PFD drivers rebalanced on both views.
      - ``static_phase_offset`` in ``signoff/drawn.toml``.
+   * - DR-28
+     - Offset from a line through fb steps 25 ps apart; the charge bends, so
+       at ff_hot it read 4 ps high.
+     - serious
+     - Zero between steps 4 ps apart; down-driver NMOS 4.4 to 8.7 um.
+     - ``static_phase_offset`` rows; ``rising_zero`` tests.

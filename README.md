@@ -15,17 +15,17 @@ Its main figure is the static phase offset after an on-chip calibration of the p
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone with an empty HOME, of commit 4857f7f. `signoff run signoff/devsyn.toml` ended SIGNOFF OPEN, `signoff run signoff/drawn.toml` ended SIGNOFF PASS, and the configurations of the drawn blocks ended SIGNOFF PASS (cp, trim_dac) and SIGNOFF OPEN (pfd). The whole CI took 21.8 minutes on 8 cores and 123.1 CPU-minutes (GNU time, user and system). The machine of the earlier runs was slower, and there the CI of commits before `signoff/drawn.toml` took 33 to 39 minutes and 165 to 183 CPU-minutes, so CPU times from different machines do not compare. In `signoff/devsyn.toml` the trim DAC runs from its extracted layout and every other block from its schematic, with estimated loads on the wires between blocks. `signoff/drawn.toml` runs the calibration path with the PFD, the pump and the trim DAC extracted. The Python model is not built. Rows that are not met are listed in `signoff/pending`.
+The figures below come from `.ci/run` in a clean clone with an empty HOME, of commit c38ab2d. `signoff run signoff/devsyn.toml` ended SIGNOFF OPEN, `signoff run signoff/drawn.toml` ended SIGNOFF PASS, and the configurations of the drawn blocks ended SIGNOFF PASS (cp, trim_dac) and SIGNOFF OPEN (pfd). The whole CI took 23.8 minutes on 8 cores and 139.1 CPU-minutes (GNU time, user and system). The machine of the earlier runs was slower, and there the CI of commits before `signoff/drawn.toml` took 33 to 39 minutes and 165 to 183 CPU-minutes, so CPU times from different machines do not compare. In `signoff/devsyn.toml` the trim DAC runs from its extracted layout and every other block from its schematic, with estimated loads on the wires between blocks. `signoff/drawn.toml` runs the calibration path with the PFD, the pump and the trim DAC extracted. The Python model is not built. Rows that are not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Static phase offset after calibration, 10 samples | at most 10 ps | 0.50 to 8.11 ps | 0.43 to 5.09 ps | 0.77 to 7.81 ps | transistors (extracted PFD, pump and DAC; `signoff/drawn.toml`) |
-| Static phase offset after calibration, 10 samples | at most 10 ps | 0.02 to 5.09 ps | 0.22 to 8.32 ps | 0.41 to 7.18 ps | transistors (schematic, extracted DAC) |
-| Pump mismatch after calibration, 0.5 to 1.1 V, 10 samples | at most 3% | 0.27 to 1.18% | 0.10 to 0.79% | 0.64 to 2.07% | transistors (schematic, extracted DAC) |
-| Pump mismatch before calibration, 10 samples | at most 12% | 0.60 to 4.86% | 0.66 to 5.37% | 0.21 to 5.16% | transistors (schematic, extracted DAC) |
+| Static phase offset after calibration, 10 samples | at most 10 ps | 0.05 to 7.90 ps | 0.23 to 8.92 ps | 0.14 to 5.47 ps | transistors (extracted PFD, pump and DAC; `signoff/drawn.toml`) |
+| Static phase offset after calibration, 10 samples | at most 10 ps | 0.47 to 6.76 ps | 0.12 to 6.73 ps | 0.12 to 7.46 ps | transistors (schematic, extracted DAC) |
+| Pump mismatch after calibration, 0.5 to 1.1 V, 10 samples | at most 3% | 0.45 to 1.18% | 0.10 to 0.82% | 0.64 to 1.80% | transistors (schematic, extracted DAC) |
+| Pump mismatch before calibration, 10 samples | at most 12% | 0.55 to 4.87% | 0.66 to 5.34% | 0.20 to 5.03% | transistors (schematic, extracted DAC) |
 | Calibration length | at most 15 cycles | 15 | 15 | 15 | transistors (schematic, extracted DAC) |
-| Lock within 50 ps after calibration | at most 1000 ns | 795.6 ns | 701.3 ns | 733.2 ns | transistors (schematic, extracted DAC) |
-| VCO offset when the loop closes | at least 0.1% | 0.1187% | 0.1121% | 0.1282% | transistors (schematic, extracted DAC) |
+| Lock within 50 ps after calibration | at most 1000 ns | 608.1 ns | 482.5 ns | 702.0 ns | transistors (schematic, extracted DAC) |
+| VCO offset when the loop closes | at least 0.1% | 0.1174% | 0.1092% | 0.1225% | transistors (schematic, extracted DAC) |
 | Supply current while locked | at most 8 mA | 5.53 mA | | | transistors (schematic, extracted DAC) |
 | Pump bias start-up, 5 samples | at most 100 ns | 57.6 to 59.8 ns | 62.4 to 64.0 ns | 52.9 to 54.6 ns | schematic, extracted DAC |
 | VCO lowest frequency | at most 1700 MHz | 1663.9 | 1631.9 | 1659.9 | schematic |
@@ -38,22 +38,22 @@ The figures below come from `.ci/run` in a clean clone with an empty HOME, of co
 | Routed logic: violations, setup and hold slack at slow and fast Liberty | 0, at least 0 | 0; 6.37, 0.73, 8.36, 0.10 ns | | | OpenROAD flow |
 | Phase margin, reference spur, model agreement | 50 deg, -55 dBc, 3 ps | not built | | | model |
 
-The calibration-path bench also prints t_rst. On the schematics it spreads 199 to 215 ps at tt, 252 to 266 ps at ss_cold and 174 to 187 ps at ff_hot over the same samples, so it is past the 250 ps end of its budget at ss_cold, because the output drivers that balance the offset on both views have slow falling edges. On the drawn PFD it is 346 to 468 ps in `signoff/drawn.toml`, and 306 to 462 ps in `signoff/pfd.toml` (pending).
+The calibration-path bench finds the offset as the zero of the net charge per reference cycle into the held control node, between the two fb steps that bracket it. The steps are 4 ps apart across the 10 ps limit (-10 to +10 ps) and reach 20 ps either side. It also prints t_rst. On the schematics t_rst spreads 202 to 208 ps at tt, 252 to 261 ps at ss_cold and 176 to 181 ps at ff_hot over the same samples, so it is past the 250 ps end of its budget at ss_cold, because the output drivers that balance the offset on both views have slow falling edges. On the drawn PFD it is 349 to 460 ps in `signoff/drawn.toml`, and 306 to 462 ps in `signoff/pfd.toml` (pending).
 
 ### CPU time
 
 | Bench | Runs in `signoff run` | CPU per run | Source |
 |---|---|---|---|
-| `pll` | 3 | 8.4, 7.7 and 8.1 min for the whole-circuit transient at tt, ss_cold and ff_hot, plus about 0.8 min of tuning runs | the bench's `transient_cpu_min` in the CI run above; the tuning decks of its tt run, run alone under `time` in the CI tree of 53b143d |
-| `calpath` in `signoff/devsyn.toml` | 30 | 0.86 to 1.24 min; 30.8 min in all | the bench's `cpu_min` in the CI run above |
-| `calpath` in `signoff/drawn.toml` | 30 | 1.51 to 1.93 min; 51.5 min in all | the bench's `cpu_min` in the CI run above |
+| `pll` | 3 | 8.1, 7.7 and 7.8 min for the whole-circuit transient at tt, ss_cold and ff_hot, plus about 0.8 min of tuning runs | the bench's `transient_cpu_min` in the CI run above; the tuning decks of its tt run, run alone under `time` in the CI tree of 53b143d |
+| `calpath` in `signoff/devsyn.toml` | 30 | 1.10 to 1.82 min; 41.5 min in all | the bench's `cpu_min` in the CI run above |
+| `calpath` in `signoff/drawn.toml` | 30 | 1.67 to 2.27 min; 58.1 min in all, 10 of the runs above the 2 minutes a calibration-path run has in the CPU budget (Devsyn architecture, section Verification) | the bench's `cpu_min` in the CI run above |
 | `vco` | 3 | 1.1 min | `signoff sim --samples 0` of the bench at tt and ss_cold in the CI tree of 53b143d under `time`, ten such runs at once on 8 cores; the bench has not changed since |
 | `vco_startup` | 3 | 0.5 min | as for `vco` |
 | `regulator` | 3 | 4 to 5 s | as for `vco` |
 | `buffer` | 9 | about 2 s | as for `vco`, three runs in 5 to 6 s |
 | `bias_startup` | 15 | about 2.5 s | as for `vco`, without mismatch |
 | `logic`, `flow` | 1 each | the rest, about 7 min with the build and the extraction of the drawn blocks | the CI run's total less the above |
-| `signoff/cp.toml`, `signoff/pfd.toml`, `signoff/trim_dac.toml` | 1 each | under half a minute each | the CI run's log (14, 28 and 5 s of simulation) |
+| `signoff/cp.toml`, `signoff/pfd.toml`, `signoff/trim_dac.toml` | 1 each | under half a minute each | the CI run's log (14, 27 and 4 s of simulation) |
 
 ## Using it
 
@@ -79,7 +79,7 @@ Three blocks are drawn in Magic from the kit's own device generators and wired b
 |---|---|---|---|---|---|
 | trim_dac | `signoff/trim_dac.toml` | 1030 µm² | 121 fF | worst step error over every code, at most 0.5 LSB over 20 samples (0.287 LSB worst) | `doc/trim_dac_layout.png` |
 | cp | `signoff/cp.toml` | 14,979 µm² | 1518 fF | change of up − down between a lock voltage and 0.5 or 1.1 V, at most 1.5% of Icp (0.33% worst) | `doc/cp_layout.png` |
-| pfd | `signoff/pfd.toml` | 7765 µm² | 813 fF | t_rst 150 to 250 ps (pending) | `doc/pfd_layout.png` |
+| pfd | `signoff/pfd.toml` | 7765 µm² | 816 fF | t_rst 150 to 250 ps (pending) | `doc/pfd_layout.png` |
 
 `signoff/cp.toml` also holds a planted layout fault (`tests/cases/cp_switch_drain.patch`, a steering switch wired to the wrong node), which LVS must catch.
 
