@@ -27,15 +27,13 @@ OFFSET_FIRST = CAL_START + CAL_CYCLES + 1
 # between the two steps that bracket it, not a line through steps far apart.
 # The steps are 4 ps apart across the offset limit, where the line between
 # two of them misses the zero by a few hundredths of a ps, and reach 20 ps
-# either side so that a zero beyond the limit is still found. Every offset cycle runs at
-# the tight tolerance, so each step is one cycle, after lead-in cycles at
-# the first step.
+# either side so that a zero beyond the limit is still found. Every offset
+# cycle runs at the tight tolerance, so each step is one cycle (a settling
+# cycle before it moved the zero by 0.01 ps), after lead-in cycles at the
+# first step.
 OFFSET_STEPS = tuple(step * 1e-12 for step in (-20, -10, -6, -2, 2, 6, 10, 20))
 OFFSET_LEAD_IN = 1
-SETTLE_PER_STEP = 0
-MEASURED_PER_STEP = 1
-AFTER_FIRST = (OFFSET_FIRST + OFFSET_LEAD_IN
-               + len(OFFSET_STEPS) * (SETTLE_PER_STEP + MEASURED_PER_STEP))
+AFTER_FIRST = OFFSET_FIRST + OFFSET_LEAD_IN + len(OFFSET_STEPS)
 RESET_CYCLE = AFTER_FIRST + 2 * len(VOLTS)
 BEFORE_FIRST = RESET_CYCLE + 3
 LAST_CYCLE = BEFORE_FIRST + 2 * len(VOLTS)
@@ -94,19 +92,10 @@ def plan(vlock, lead):
     feedback = []
 
     # offset steps, with every reference edge matched by a divider edge
-    offset_cycles = []
-    cycle = OFFSET_FIRST
-    for _ in range(OFFSET_LEAD_IN):
-        feedback.append(ref_edge(cycle) + lead + OFFSET_STEPS[0])
-        cycle += 1
-    for step in OFFSET_STEPS:
-        measured = []
-        for n in range(SETTLE_PER_STEP + MEASURED_PER_STEP):
-            feedback.append(ref_edge(cycle) + lead + step)
-            if n >= SETTLE_PER_STEP:
-                measured.append(cycle)
-            cycle += 1
-        offset_cycles.append(measured)
+    lead_in = range(OFFSET_FIRST, OFFSET_FIRST + OFFSET_LEAD_IN)
+    offset_cycles = range(lead_in.stop, AFTER_FIRST)
+    feedback += [ref_edge(cycle) + lead + OFFSET_STEPS[0] for cycle in lead_in]
+    feedback += [ref_edge(cycle) + lead + step for cycle, step in zip(offset_cycles, OFFSET_STEPS)]
 
     # one up-only and one down-only pulse at each voltage, after and before calibration
     hold = [(0.0, vlock)]
@@ -209,23 +198,19 @@ def main():
         raise sim.SimulationError(f"calibration ran {len(cal_rise)} times, ended {len(cal_fall)} times")
     code = calpath.trim_code(table, ref_edge(OFFSET_FIRST), half)
 
-    # net charge into the held control node against the feedback delay, a
-    # mean over the measured cycles of each step
+    # net charge into the held control node against the feedback delay, one
+    # cycle a step
     delays, charges, resets = [], [], []
-    for cycles in offset_cycles:
-        step_delays, step_charges = [], []
-        for cycle in cycles:
-            edge = refi[np.argmin(np.abs(refi - ref_edge(cycle)))]
-            _, error = edge_errors(np.array([edge]), fb)
-            step_delays.append(error[0])
-            step_charges.append(integral(table.time, table["i(vhold)"], edge - PERIOD / 2, edge + PERIOD / 2))
-            up = pulse_widths(table.time, table["v(up)"], half, edge - 1e-9, edge + 1e-9)
-            down = pulse_widths(table.time, table["v(dn)"], half, edge - 1e-9, edge + 1e-9)
-            if len(up) != 1 or len(down) != 1:
-                raise sim.SimulationError(f"cycle {cycle}: {len(up)} up and {len(down)} down pulses")
-            resets.append(min(up[0], down[0]))
-        delays.append(np.mean(step_delays))
-        charges.append(np.mean(step_charges))
+    for cycle in offset_cycles:
+        edge = refi[np.argmin(np.abs(refi - ref_edge(cycle)))]
+        _, error = edge_errors(np.array([edge]), fb)
+        delays.append(error[0])
+        charges.append(integral(table.time, table["i(vhold)"], edge - PERIOD / 2, edge + PERIOD / 2))
+        up = pulse_widths(table.time, table["v(up)"], half, edge - 1e-9, edge + 1e-9)
+        down = pulse_widths(table.time, table["v(dn)"], half, edge - 1e-9, edge + 1e-9)
+        if len(up) != 1 or len(down) != 1:
+            raise sim.SimulationError(f"cycle {cycle}: {len(up)} up and {len(down)} down pulses")
+        resets.append(min(up[0], down[0]))
     delays, charges = np.array(delays), np.array(charges)
     for delay, charge in zip(delays, charges):
         print(f"step {delay * 1e12:+7.2f} ps: {charge * 1e15:+8.3f} fC")
