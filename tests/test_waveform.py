@@ -146,7 +146,7 @@ def test_pulse_widths_fails_on_an_open_pulse():
 def bent_charge(delay):
     """Net charge per cycle against the feedback delay, bending like a pump's at ff_hot.
 
-    Zero at -4.5 ps, with a slope of 0.78 fC/ps at -27 ps and 0.35 fC/ps at
+    Zero at -4.5 ps, with a slope of 0.83 fC/ps at -27 ps and 0.37 fC/ps at
     +18 ps.
     """
     return 31e-15 * (1 - np.exp(-(delay + 4.5e-12) / 56e-12))
